@@ -1,0 +1,57 @@
+# ---------------------------------------------------------------- #
+# Makefile  build, simulate and sign off the gonpeak macro         #
+# ---------------------------------------------------------------- #
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+JOBS    ?= $(shell nproc)
+CONFIG  := signoff/gonpeak.toml
+
+IVERILOG_FLAGS := -g2012 -Wall
+
+.PHONY: all deps rtl sequencer-test main check test signoff pending oppoint plots clean
+
+all: rtl
+
+# ---------------------------------------------------------------- set-up
+deps:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+# ---------------------------------------------------------------- logic
+rtl: build/rtl/gonpeak_sequencer.vvp
+
+build/rtl/gonpeak_sequencer.vvp: rtl/gonpeak_sequencer.sv benches/sequencer_cosim.sv
+	mkdir -p build/rtl
+	iverilog $(IVERILOG_FLAGS) -o $@ -s gonpeak_sequencer_cosim $^
+
+build/rtl/tb_gonpeak_sequencer.vvp: rtl/gonpeak_sequencer.sv tb/tb_gonpeak_sequencer.sv
+	mkdir -p build/rtl
+	iverilog $(IVERILOG_FLAGS) -o $@ -s tb_gonpeak_sequencer $^
+
+sequencer-test: build/rtl/tb_gonpeak_sequencer.vvp
+	vvp -n $<
+
+# ---------------------------------------------------------------- main job
+# The typical-corner S-parameters and the wake-up of the whole macro.
+main: rtl
+	$(SIGNOFF) sim $(CONFIG) sparams wake --corner typ -j $(JOBS)
+
+# ---------------------------------------------------------------- tests and sign-off
+check: test pending signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+
+pending:
+	@echo "---------------- signoff/pending"
+	@cat signoff/pending
+
+# ---------------------------------------------------------------- design tables
+oppoint:
+	PYTHONPATH=. $(PYTHON) benches/oppoint.py | tee doc/oppoint.txt
+
+clean:
+	rm -rf build

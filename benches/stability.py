@@ -1,0 +1,58 @@
+# ---------------------------------------------------------------- #
+# stability.py  mixed-mode Rollett K and kicked transients         #
+# ---------------------------------------------------------------- #
+
+import numpy as np
+
+import rfdeck
+from measure import kick, mixedmode, ngspice
+
+CODES = range(16)
+KICK_AT = 0.5e-9
+
+
+def rollett(folder, header_path, netlist):
+    """Least mixed-mode K over 0.1 to 20 GHz and every code."""
+    loop = "\n".join(f"alterparam code={code}\nreset\nsp dec 20 1e8 2e10\nwrdata k_{code}.txt {' '.join(rfdeck.S_VECTORS)}"
+                     for code in CODES)
+    deck = f"* rollett k\n{rfdeck.macro(header_path, netlist, 'ports', 'ports')}\n.control\nset wr_singlescale\nset wr_vecnames\n{loop}\n.endc\n.end\n"
+    rfdeck.run(folder, "rollett", deck)
+    least = []
+    for code in CODES:
+        freq, vectors = ngspice.read_wrdata(folder / f"k_{code}.txt", rfdeck.S_VECTORS)
+        s = np.array([[vectors[f"S_{row}_{column}"] for column in range(1, 5)] for row in range(1, 5)]).transpose(2, 0, 1)
+        k, _ = mixedmode.rollett_k(mixedmode.mixed_mode(mixedmode.network_from_sp(freq, s))["dd"])
+        least.append(float(np.min(k)))
+    return min(least)
+
+
+def kicked(folder, header_path, netlist, outputs):
+    """Worst late-to-early peak ratio of the differential and common-mode outputs, every code."""
+    # A 100 ps, 50 uA current pulse into stage-1 outp alone; trap with 2 ps steps, because gear
+    # damps a lossless ring into a pass.
+    loop = "\n".join(f"alterparam code={code}\nreset\ntran 2p {KICK_AT + 20e-9:g} 0 2p\n"
+                     f"wrdata kick_{outputs}_{code}.txt v(outp) v(outn)" for code in CODES)
+    deck = (f"* kicked transient\n{rfdeck.macro(header_path, netlist, 'quiet', outputs)}\n"
+            f"ikick 0 xdut.xcore.mid_p pulse(0 50u {KICK_AT:g} 1p 1p 100p 1)\n"
+            ".options method=trap\n"
+            f".control\nset wr_singlescale\nset wr_vecnames\n{loop}\n.endc\n.end\n")
+    rfdeck.run(folder, f"kick_{outputs}", deck)
+    worst = 0.0
+    for code in CODES:
+        time, vectors = ngspice.read_wrdata(folder / f"kick_{outputs}_{code}.txt", ["v(outp)", "v(outn)"])
+        differential = vectors["v(outp)"] - vectors["v(outn)"]
+        common = (vectors["v(outp)"] + vectors["v(outn)"]) / 2
+        worst = max(worst, kick.kick_decay(time, differential, KICK_AT), kick.kick_decay(time, common, KICK_AT))
+    return worst
+
+
+def main():
+    folder, header, netlist = rfdeck.environment()
+    header_path = folder / "corner.header.spice"
+    header_path.write_text(header)
+    print(f"k_min = {rollett(folder, header_path, netlist):.4f}")
+    print(f"kick_decay = {max(kicked(folder, header_path, netlist, 'loads'), kicked(folder, header_path, netlist, 'mixer')):.5f}")
+
+
+if __name__ == "__main__":
+    main()

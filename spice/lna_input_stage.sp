@@ -1,0 +1,29 @@
+* ---------------------------------------------------------------- *
+* lna_input_stage.sp  resistive-feedback common-source input stage *
+* ---------------------------------------------------------------- *
+
+.subckt lna_input_stage inp inn outp outn vbp vdd vss
+
+* input coupling
+xcin_p    inp gate_p cap_cmim w=40u l=40u                        $ 2.4 pF, 17 ohm at 4 GHz
+xcin_n    inn gate_n cap_cmim w=40u l=40u
+
+* common source
+xcs_p     outp gate_p vss vss sg13_lv_nmos w=112u l=0.13u ng=16  $ 4.5 mA, small enough to hold the input capacitance down
+xcs_n     outn gate_n vss vss sg13_lv_nmos w=112u l=0.13u ng=16
+
+* feedback, sets Rin and the gate bias
+xfb_p     outp gate_p vss rppd w=4u l=5.4u                       $ about 360 ohm for 50 ohm in at this gain
+xfb_n     outn gate_n vss rppd w=4u l=5.4u
+
+* current-source loads from vbp
+xload_p   outp vbp vdd vdd sg13_lv_pmos w=68u l=0.2u ng=20       $ high current density keeps the drain capacitance low
+xload_n   outn vbp vdd vdd sg13_lv_pmos w=68u l=0.2u ng=20
+
+* wire loads
+xwire_gp  gate_p vss cparasitic c=20f
+xwire_gn  gate_n vss cparasitic c=20f
+xwire_op  outp vss cparasitic c=20f
+xwire_on  outn vss cparasitic c=20f
+
+.ends lna_input_stage
