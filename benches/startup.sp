@@ -1,0 +1,60 @@
+* ---------------------------------------------------------------- *
+* startup.sp  bias start-up on an enable edge and a supply ramp    *
+* ---------------------------------------------------------------- *
+
+.param vdd=1.2
+
+* ---------------------------------------------------------------- enable edge
+vsupply_a   vdd_a 0 {vdd}
+venable_a   en_src_a 0 pwl(0 0 10n 0 10.5n {vdd})
+xdrive_a    en_a en_src_a vdd_a 0 sg13g2_buf_1
+xbias_a     en_a en_a vbp_a vb_a vbg_a vbn_a ib_a pd_a vdd_a 0 bias_gen
+xload_a     vdd_a ib_a vdd_a vbp_a vb_a vbg_a vbn_a bias_load
+
+* ---------------------------------------------------------------- supply ramp, enable high
+vsupply_b   vdd_b 0 pwl(0 0 1u {vdd})
+xdrive_b    en_b vdd_b vdd_b 0 sg13g2_buf_1
+xbias_b     en_b en_b vbp_b vb_b vbg_b vbn_b ib_b pd_b vdd_b 0 bias_gen
+xload_b     vdd_b ib_b vdd_b vbp_b vb_b vbg_b vbn_b bias_load
+
+* ---------------------------------------------------------------- loads
+* Gate capacitance of the RF devices on each line, and the DAC replica on ib_dac.
+.subckt bias_load vdd ib sense vbp vb vbg vbn
+vsense      vdd sense_node 0
+xreplica    ib ib sense_node vdd sg13_lv_pmos w=1u l=0.2u
+xcap_vbp    vdd vbp cap_cmim w=26u l=26u
+xcap_vb     vb 0 cap_cmim w=36u l=36u
+xcap_vbg    vbg 0 cap_cmim w=36u l=36u
+xcap_vbn    vbn 0 cap_cmim w=36u l=36u
+.ends bias_load
+
+.control
+set num_threads=1
+save @xload_a.vsense[i] @xload_b.vsense[i] v(en_a) v(vdd_b)
+tran 0.2n 1.3u
+let current_a = @xload_a.vsense[i]
+let current_b = @xload_b.vsense[i]
+meas tran final_a avg current_a from=1.25u to=1.3u
+meas tran final_b avg current_b from=1.25u to=1.3u
+meas tran enable_at when v(en_a)={vdd/2} rise=1
+meas tran settle_a when current_a={0.95*final_a} cross=last
+meas tran settle_b when current_b={0.95*final_b} cross=last
+let ramp_time = 1u
+let from_enable = settle_a - enable_at
+let from_ramp = settle_b - ramp_time
+let worst = from_enable
+if from_ramp > worst
+  let worst = from_ramp
+end
+if worst < 0
+  let worst = 0
+end
+let start_ns = worst*1e9
+* A core stuck at zero current would settle at once, so both runs must end at the same
+* current and above 10 uA, or the run fails.
+if final_a < 10u or final_b < 10u or abs(final_a - final_b) > 0.05*final_a
+  echo Error: the two runs end at $&final_a A and $&final_b A
+end
+echo start_ns = $&start_ns
+.endc
+.end
