@@ -30,15 +30,18 @@ xcap_vbn    vbn 0 cap_cmim w=36u l=36u
 
 .control
 set num_threads=1
-save @xload_a.vsense[i] @xload_b.vsense[i] v(en_a) v(vdd_b)
+save i(v.xload_a.vsense) i(v.xload_b.vsense) v(en_a) v(vdd_a) v(vdd_b)
 tran 0.2n 1.3u
-let current_a = @xload_a.vsense[i]
-let current_b = @xload_b.vsense[i]
+let current_a = i(v.xload_a.vsense)
+let current_b = i(v.xload_b.vsense)
 meas tran final_a avg current_a from=1.25u to=1.3u
 meas tran final_b avg current_b from=1.25u to=1.3u
-meas tran enable_at when v(en_a)={vdd/2} rise=1
-meas tran settle_a when current_a={0.95*final_a} cross=last
-meas tran settle_b when current_b={0.95*final_b} cross=last
+let half_a = 0.5*v(vdd_a)
+meas tran enable_at when v(en_a)=half_a rise=1
+let target_a = 0*current_a + 0.95*final_a
+meas tran settle_a when current_a=target_a cross=last
+let target_b = 0*current_b + 0.95*final_b
+meas tran settle_b when current_b=target_b cross=last
 let ramp_time = 1u
 let from_enable = settle_a - enable_at
 let from_ramp = settle_b - ramp_time
