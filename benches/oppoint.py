@@ -41,12 +41,15 @@ QUANTITIES = {
     "stage1_gds":        [f"{device(CORE + '.xstage1.xcs_p')}[gds]+{device(CORE + '.xstage1.xload_p', 'pmos')}[gds]"],
     "stage1_cgs":        [f"{device(CORE + '.xstage1.xcs_p')}[cgs]"],
     "stage1_cgd":        [f"{device(CORE + '.xstage1.xcs_p')}[cgd]"],
-    "stage2_vds":        [f"v({CORE}.outp)"],
+    "stage2_vds":        ["v(xdut.core_outp)"],
     "stage2_vdsat":      [f"{device(CORE + '.xstage2.xcs_p')}[vdss]"],
-    "stage2_drop":       [f"v(vdd)-v({CORE}.outp)"],
+    "stage2_drop":       ["v(vdd)-v(xdut.core_outp)"],
     "stage2_gds":        [f"{device(CORE + '.xstage2.xcs_p')}[gds]"],
     "buffer_gate":       ["v(xdut.vbg)"],
     "buffer_out":        ["v(outp)"],
+    "i_follower":        [f"{device(peak + '.xfollow_p')}[ids]" for peak in PEAKS.values()],
+    "i_stage1":          [f"{device(CORE + '.xstage1.xcs_p')}[ids]"],
+    "i_stage2":          [f"{device(CORE + '.xstage2.xcs_p')}[ids]"],
     "supply_current":    ["-i(vdd)"],
 }
 
@@ -129,17 +132,20 @@ def main():
             results = {code: simulate(deck(corner, code), folder) for code in CODES}
             nominal = results[8]
             print(f"\n{name}: {supply:.2f} V, {temperature} C, reset code 8")
-            print(f"{'stack':<28}{'elements (V)':<52}{'margin (mV)':>12}")
+            print(f"{'stack':<28}{'elements (V)':<60}{'margin (mV)':>12}")
+            rows = []
             for index, peak in enumerate(PEAKS):
                 vsd, vdsat = nominal["tune_vsd"][index], nominal["tune_vdsat"][index]
-                print(f"{peak:<28}{f'tune VSD {vsd:.3f} (sat {vdsat:.3f}), follower {nominal['follower_vgs'][index]:.3f}, port {nominal['port'][index]:.3f}':<52}"
-                      f"{1000 * (vsd - vdsat):>12.0f}")
+                follower, port = nominal["follower_vgs"][index], nominal["port"][index]
+                rows.append((peak, f"tune VSD {vsd:.3f} (sat {vdsat:.3f}), follower {follower:.3f}, port {port:.3f}", vsd - vdsat))
             vsd, vdsat = nominal["stage1_load_vsd"][0], nominal["stage1_load_vdsat"][0]
-            print(f"{'stage 1':<28}{f'load VSD {vsd:.3f} (sat {vdsat:.3f}), VGS {nominal['stage1_vgs'][0]:.3f}':<52}{1000 * (vsd - vdsat):>12.0f}")
-            vds, vdsat = nominal["stage2_vds"][0], nominal["stage2_vdsat"][0]
-            print(f"{'stage 2':<28}{f'I x RD {nominal['stage2_drop'][0]:.3f}, VDS {vds:.3f} (sat {vdsat:.3f})':<52}{1000 * (vds - vdsat):>12.0f}")
-            gate = nominal["buffer_gate"][0]
-            print(f"{'buffer':<28}{f'vbg {gate:.3f} against vdd - 0.15 = {supply - 0.15:.3f}, output {nominal['buffer_out'][0]:.3f}':<52}{1000 * (supply - 0.15 - gate):>12.0f}")
+            rows.append(("stage 1", f"load VSD {vsd:.3f} (sat {vdsat:.3f}), VGS {nominal['stage1_vgs'][0]:.3f}", vsd - vdsat))
+            vds, vdsat, drop = nominal["stage2_vds"][0], nominal["stage2_vdsat"][0], nominal["stage2_drop"][0]
+            rows.append(("stage 2", f"I x RD {drop:.3f}, VDS {vds:.3f} (sat {vdsat:.3f})", vds - vdsat))
+            gate, output = nominal["buffer_gate"][0], nominal["buffer_out"][0]
+            rows.append(("buffer", f"vbg {gate:.3f} against vdd - 0.15 = {supply - 0.15:.3f}, output {output:.3f}", supply - 0.15 - gate))
+            for stack, elements, margin in rows:
+                print(f"{stack:<28}{elements:<60}{1000 * margin:>12.0f}")
             print(f"\n{'cancellation gm_cross/(gm_follower + G_load)':<52}" + "".join(f"{'code ' + str(code):>10}" for code in CODES))
             loads = [1 / 360 + nominal["stage1_gds"][0], 1 / 200 + nominal["stage2_gds"][0]]
             for index, peak in enumerate(PEAKS):
@@ -148,6 +154,9 @@ def main():
             cgs, cgd = nominal["stage1_cgs"][0], nominal["stage1_cgd"][0]
             print(f"\ninput shunt capacitance per side at 4 GHz: {1e15 * nominal['cin_total'][0]:.0f} fF from the AC run "
                   f"(pad 150 fF, stage-1 Cgs {1e15 * cgs:.0f} fF, Cgd {1e15 * cgd:.0f} fF)")
+            followers = ", ".join(f"{1e6 * current:.0f}" for current in nominal["i_follower"])
+            print(f"stage currents per side {1e3 * nominal['i_stage1'][0]:.2f} and {1e3 * nominal['i_stage2'][0]:.2f} mA, "
+                  f"follower currents {followers} uA")
             print(f"supply current {1e3 * nominal['supply_current'][0]:.2f} mA")
 
 

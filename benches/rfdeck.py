@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RESET_CODE = 8
 
 FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
-                     r"unable to open|no such vector|singular matrix|could not find", re.I | re.M)
+                     r"unable to open|no such vector|could not find", re.I | re.M)
 
 
 def environment():

@@ -12,7 +12,7 @@ KICK_AT = 0.5e-9
 
 
 def rollett(folder, header_path, netlist):
-    """Least mixed-mode K over 0.1 to 20 GHz and every code."""
+    """Least mixed-mode K, differential and common mode, over 0.1 to 20 GHz and every code."""
     loop = "\n".join(f"alterparam code={code}\nreset\nsp dec 20 1e8 2e10\nwrdata k_{code}.txt {' '.join(rfdeck.S_VECTORS)}"
                      for code in CODES)
     deck = f"* rollett k\n{rfdeck.macro(header_path, netlist, 'ports', 'ports')}\n.control\nset wr_singlescale\nset wr_vecnames\n{loop}\n.endc\n.end\n"
@@ -21,8 +21,8 @@ def rollett(folder, header_path, netlist):
     for code in CODES:
         freq, vectors = ngspice.read_wrdata(folder / f"k_{code}.txt", rfdeck.S_VECTORS)
         s = np.array([[vectors[f"S_{row}_{column}"] for column in range(1, 5)] for row in range(1, 5)]).transpose(2, 0, 1)
-        k, _ = mixedmode.rollett_k(mixedmode.mixed_mode(mixedmode.network_from_sp(freq, s))["dd"])
-        least.append(float(np.min(k)))
+        modes = mixedmode.mixed_mode(mixedmode.network_from_sp(freq, s))
+        least.append(min(float(np.min(mixedmode.rollett_k(modes[mode]))) for mode in ("dd", "cc")))
     return min(least)
 
 

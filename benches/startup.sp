@@ -17,6 +17,15 @@ xdrive_b    en_b vdd_b vdd_b 0 sg13g2_buf_1
 xbias_b     en_b en_b vbp_b vb_b vbg_b vbn_b ib_b pd_b vdd_b 0 bias_gen
 xload_b     vdd_b ib_b vdd_b vbp_b vb_b vbg_b vbn_b bias_load
 
+* ---------------------------------------------------------------- held at zero current, then released
+* The initial conditions put the core in its zero-current state with supply and enable steady,
+* so only the start-up circuit can move it; the enable edge and the ramp both kick the core.
+vsupply_c   vdd_c 0 {vdd}
+xdrive_c    en_c vdd_c vdd_c 0 sg13g2_buf_1
+xbias_c     en_c en_c vbp_c vb_c vbg_c vbn_c ib_c pd_c vdd_c 0 bias_gen
+xload_c     vdd_c ib_c vdd_c vbp_c vb_c vbg_c vbn_c bias_load
+.ic v(xbias_c.pmos_gate)={vdd} v(xbias_c.nmos_gate)=0
+
 * ---------------------------------------------------------------- loads
 * Gate capacitance of the RF devices on each line, and the DAC replica on ib_dac.
 .subckt bias_load vdd ib sense vbp vb vbg vbn
@@ -30,12 +39,14 @@ xcap_vbn    vbn 0 cap_cmim w=36u l=36u
 
 .control
 set num_threads=1
-save i(v.xload_a.vsense) i(v.xload_b.vsense) v(en_a) v(vdd_a) v(vdd_b)
+save i(v.xload_a.vsense) i(v.xload_b.vsense) i(v.xload_c.vsense) v(en_a) v(vdd_a) v(vdd_b)
 tran 0.2n 1.3u
 let current_a = i(v.xload_a.vsense)
 let current_b = i(v.xload_b.vsense)
+let current_c = i(v.xload_c.vsense)
 meas tran final_a avg current_a from=1.25u to=1.3u
 meas tran final_b avg current_b from=1.25u to=1.3u
+meas tran final_c avg current_c from=1.25u to=1.3u
 let half_a = 0.5*v(vdd_a)
 meas tran enable_at when v(en_a)=half_a rise=1
 let target_a = 0*current_a + 0.95*final_a
@@ -53,10 +64,13 @@ if worst < 0
   let worst = 0
 end
 let start_ns = worst*1e9
-* A core stuck at zero current would settle at once, so both runs must end at the same
+* A core stuck at zero current would settle at once, so every run must end at the same
 * current and above 10 uA, or the run fails.
 if final_a < 10u or final_b < 10u or abs(final_a - final_b) > 0.05*final_a
   echo Error: the two runs end at $&final_a A and $&final_b A
+end
+if final_c < 10u or abs(final_c - final_a) > 0.05*final_a
+  echo Error: the core released at zero current ends at $&final_c A
 end
 echo start_ns = $&start_ns
 .endc

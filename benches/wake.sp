@@ -45,10 +45,10 @@ xready_wire  ready vss  cparasitic c=20f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(inp) v(inn) v(outp) v(outn) v(en) v(xdut.bias_en) v(xdut.core_en) v(ready) i(vsupply)
+save v(tone_p) v(tone_n) v(outp) v(outn) v(en) v(xdut.bias_en) v(xdut.core_en) v(ready) i(vsupply)
 tran 10p 850n 0 10p
-linearize v(inp) v(inn) v(outp) v(outn) v(en) v(xdut.bias_en) v(xdut.core_en) v(ready) i(vsupply)
-wrdata wake.txt v(inp) v(inn) v(outp) v(outn) v(en) v(xdut.bias_en) v(xdut.core_en) v(ready) i(vsupply)
+linearize v(tone_p) v(tone_n) v(outp) v(outn) v(en) v(xdut.bias_en) v(xdut.core_en) v(ready) i(vsupply)
+wrdata wake.txt v(tone_p) v(tone_n) v(outp) v(outn) v(en) v(xdut.bias_en) v(xdut.core_en) v(ready) i(vsupply)
 .endc
 
 .end

@@ -18,7 +18,7 @@ READY_PERIODS = 6
 PERIOD_TOLERANCE = 0.1
 
 COLUMNS = [
-    "v(inp)", "v(inn)", "v(outp)", "v(outn)", "v(en)",
+    "v(tone_p)", "v(tone_n)", "v(outp)", "v(outn)", "v(en)",
     "v(xdut.bias_en)", "v(xdut.core_en)", "v(ready)", "i(vsupply)",
 ]
 
@@ -58,8 +58,10 @@ def figures(time, waves, vdd):
             f"expected {CORE_PERIODS} and {READY_PERIODS}")
 
     # tone
+    # Gain is taken against half the source's open-circuit voltage, the voltage a matched
+    # input would see, so it reads as Sdd21 does and a poor match costs gain.
     output = waves["v(outp)"] - waves["v(outn)"]
-    source = waves["v(inp)"] - waves["v(inn)"]
+    source = (waves["v(tone_p)"] - waves["v(tone_n)"]) / 2
     wake_s = wake.wake_time(time, output, t_enable, TONE_HZ, tolerance_db=1.0)
     gain_db = wake.tone_gain_db(time, output, source, TONE_HZ, t_ready, time[-1])
 

@@ -7,7 +7,10 @@ from .checks import MeasureError, finite_array, finite_number, series
 
 
 def _peak(time, deviation, start, stop, label):
-    if not time[0] <= start < stop <= time[-1]:
+    # A window edge such as t_kick + 20 ns can round a few ulp past a record that
+    # ends right there, so allow the edges a hair of slack.
+    slack = 1e-9 * (time[-1] - time[0])
+    if not time[0] - slack <= start < stop <= time[-1] + slack:
         raise MeasureError(f"{label} window {start:.4g} to {stop:.4g} s lies outside the data")
     inside = (time >= start) & (time <= stop)
     if not inside.any():

@@ -11,6 +11,8 @@ BOLTZMANN = 1.380649e-23
 def noise_figure_db(onoise_v2, gain, source_ohms=100.0, temp_k=290.0):
     noise = finite_array(onoise_v2, "onoise_v2")
     magnitude = np.abs(finite_array(gain, "gain", complex_ok=True))
+    if magnitude.shape not in (noise.shape, ()):
+        raise MeasureError(f"gain has shape {magnitude.shape}, onoise_v2 {noise.shape}")
     if (noise <= 0).any():
         raise MeasureError("output noise must be positive")
     if (magnitude == 0).any():

@@ -39,10 +39,10 @@ def bench_waves(core_periods=4, ready_periods=6):
     ready = core + ready_periods * PERIOD
     tone = SOURCE_PEAK * np.sin(2 * np.pi * TONE * time)
     settling = np.where(time > TONE_START, 1 - np.exp(-(time - TONE_START) / TONE_TAU), 0)
-    output = GAIN * 2 * tone * settling
+    output = GAIN * tone * settling
     waves = {
-        "v(inp)": tone,
-        "v(inn)": -tone,
+        "v(tone_p)": tone,
+        "v(tone_n)": -tone,
         "v(outp)": 0.3 + output / 2,
         "v(outn)": 0.3 - output / 2,
         "v(en)": step(time, ENABLE, 0.5e-9),
