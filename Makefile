@@ -39,7 +39,7 @@ main: rtl
 # ---------------------------------------------------------------- tests and sign-off
 check: test pending signoff
 
-test:
+test: sequencer-test
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl
@@ -52,6 +52,9 @@ pending:
 # ---------------------------------------------------------------- design tables
 oppoint:
 	PYTHONPATH=. $(PYTHON) benches/oppoint.py | tee doc/oppoint.txt
+
+plots:
+	PYTHONPATH=.:benches $(PYTHON) benches/plots.py
 
 clean:
 	rm -rf build

@@ -124,6 +124,8 @@ def simulate(text, folder):
 
 
 def main():
+    print("Written by make oppoint (benches/oppoint.py) from the schematic with estimated wire loads.")
+    print("Margin is VSD or VDS above saturation for the stacks, vdd - 0.15 V - vbg for the buffer.")
     with tempfile.TemporaryDirectory() as scratch:
         folder = Path(scratch)
         shutil.copy(MODELS / ".spiceinit", folder / ".spiceinit")

@@ -38,6 +38,14 @@ def tester_header(header):
     return "\n".join(lines) + "\n"
 
 
+def corner_temp(header):
+    """The .temp of a header; a header without one can't place the 290 K source."""
+    found = re.findall(r"(?im)^\.temp\s+(\S+)", header)
+    if len(found) != 1:
+        sys.exit("error: the corner header has no single .temp line")
+    return float(found[0])
+
+
 def macro(header_path, netlist, inputs, outputs):
     """The macro awake on the bench, its trim pins set by the parameter code.
 
@@ -46,6 +54,9 @@ def macro(header_path, netlist, inputs, outputs):
     outputs: "ports" (.sp ports 3 and 4), "loads" (50 ohm, noiseless) or "mixer" (the mixer
              alone). The mixer pair is on the outputs in every case.
     """
+    # ngspice 45 takes a resistor's temp= as 27 C plus the value, so the source resistors get
+    # dtemp from the corner's own temperature to sit at 290 K.
+    source_dtemp = 16.85 - corner_temp(Path(header_path).read_text())
     text = f"""
 .include "{header_path}"
 .include "{netlist}"
@@ -78,13 +89,13 @@ vport1    inp   0 dc 0 ac 1 portnum 1 z0 50
 vport2    inn   0 dc 0 ac 1 portnum 2 z0 50
 """,
         # One source through a noiseless balun, two 50 ohm source resistors held at 290 K.
-        "source": """
-* balun-fed source
+        "source": f"""
+* balun-fed source at 290 K
 vsource   drive 0 dc 0 ac 1
 ebalun_p  src_p 0 drive 0 0.5
 ebalun_n  src_n 0 drive 0 -0.5
-rsource_p src_p inp 50 temp=16.85
-rsource_n src_n inn 50 temp=16.85
+rsource_p src_p inp 50 dtemp={source_dtemp:.2f}
+rsource_n src_n inn 50 dtemp={source_dtemp:.2f}
 """,
         "quiet": """
 * source terminations

@@ -63,15 +63,22 @@ end
 if worst < 0
   let worst = 0
 end
-let start_ns = worst*1e9
 * A core stuck at zero current would settle at once, so every run must end at the same
-* current and above 10 uA, or the run fails.
+* current and above 10 uA. Where one does not, the bias has not started within the record,
+* and start_ns is the whole record after the enable edge.
+let started = 1
 if final_a < 10u or final_b < 10u or abs(final_a - final_b) > 0.05*final_a
-  echo Error: the two runs end at $&final_a A and $&final_b A
+  echo the enable and ramp runs end at $&final_a A and $&final_b A
+  let started = 0
 end
 if final_c < 10u or abs(final_c - final_a) > 0.05*final_a
-  echo Error: the core released at zero current ends at $&final_c A
+  echo the core released at zero current ends at $&final_c A
+  let started = 0
 end
+if started = 0
+  let worst = 1.3u - enable_at
+end
+let start_ns = worst*1e9
 echo start_ns = $&start_ns
 .endc
 .end

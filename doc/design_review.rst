@@ -57,8 +57,8 @@ and the pytest suite under tests/.
      - major
      - One source through a noiseless balun into two 50 ohm resistors at 290 K, noiseless
        output loads.
-     - tests/test_measure_noise.py (a matched pad at 85 C, a single-ended drive); sparams
-       ``nf_db`` at every corner.
+     - tests/test_measure_noise.py (a matched pad at 85 C fed from 290 K, also run in
+       ngspice); sparams ``nf_db`` at every corner. The single-ended drive has no test yet.
    * - R6
      - A clock running in power-down draws about 2.2 uA in the logic, which d_cosim does not
        show.

@@ -11,6 +11,7 @@ from .checks import MeasureError, finite_number, positive_number, series
 SAMPLES_PER_PERIOD = 32
 SETTLED_S = 50e-9
 MARGIN_S = 100e-9
+FLAT_DB = 0.2
 
 
 def _resample(time, v, f_tone, start, periods):
@@ -62,6 +63,12 @@ def wake_time(time, v_diff, t_enable, f_tone, tolerance_db=1.0, periods=4):
         raise MeasureError("the output never settles")
     if end - centres[last + 1] < MARGIN_S:
         raise MeasureError("the record ends less than 100 ns after the output settles")
+
+    # A slow rise that is still climbing at the end would make the settled level too low and
+    # the wake time early, so the last 100 ns must be flat to a fifth of the tolerance.
+    last_part = amplitude[centres - half_window >= end - MARGIN_S]
+    if last_part.min() <= 0 or 20 * np.log10(last_part.max() / last_part.min()) > FLAT_DB:
+        raise MeasureError("the output is still moving in the last 100 ns of the record")
     return float(centres[last] - finite_number(t_enable, "t_enable"))
 
 

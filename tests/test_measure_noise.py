@@ -74,7 +74,6 @@ def test_spectrum_in_volts():
     assert noise_figure_db_from_spectrum(np.sqrt(onoise), gain) == pytest.approx(noise_figure_db(onoise, gain))
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_pad_from_ngspice(tmp_path):
     shutil.copy(ROOT / "tests" / "cases" / "measure_pad_noise.cir", tmp_path)
     subprocess.run(["ngspice", "-b", "measure_pad_noise.cir"], cwd=tmp_path,

@@ -98,17 +98,11 @@ def test_wake_settles_too_late():
         wake_time(time, v, ENABLE, TONE)
 
 
-@pytest.mark.xfail(strict=True, reason="the settled level is the mean of the last 50 ns, which a slow rise "
-                                       "has not reached, so the wake time reads about 40 ns early")
 def test_wake_slow_rise_not_settled():
-    # tau 100 ns: 1 dB of the final amplitude at 322 ns, yet the last 50 ns still climb 0.3 dB
+    # tau 100 ns: the last 50 ns still climb 0.3 dB, so no settled level can be read
     time = grid(400e-9)
-    settle = TONE_START - 100e-9 * np.log(1 - 10 ** (-1 / 20))
-    try:
-        measured = wake_time(time, rising(time, tau=100e-9), ENABLE, TONE)
-    except MeasureError:
-        return
-    assert measured == pytest.approx(settle - ENABLE, abs=1e-9)
+    with pytest.raises(MeasureError, match="still moving"):
+        wake_time(time, rising(time, tau=100e-9), ENABLE, TONE)
 
 
 def test_wake_never_settles():
