@@ -9,7 +9,7 @@ CONFIG  := signoff/gonpeak.toml
 
 IVERILOG_FLAGS := -g2012 -Wall
 
-.PHONY: all deps rtl sequencer-test main check test signoff pending oppoint plots clean
+.PHONY: all deps rtl sequencer-test flow main check test signoff pending oppoint plots clean
 
 all: rtl
 
@@ -30,6 +30,10 @@ build/rtl/tb_gonpeak_sequencer.vvp: rtl/gonpeak_sequencer.sv tb/tb_gonpeak_seque
 
 sequencer-test: build/rtl/tb_gonpeak_sequencer.vvp
 	vvp -n $<
+
+# ---------------------------------------------------------------- sequencer layout
+flow:
+	flow/run.sh
 
 # ---------------------------------------------------------------- main job
 # The typical-corner S-parameters and the wake-up of the whole macro.

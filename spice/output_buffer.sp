@@ -5,9 +5,11 @@
 .subckt output_buffer inp inn outp outn vbg vbn vdd vss
 
 * coupling and gate bias
-xcin_p    inp gate_p cap_cmim w=60u l=60u                        $ 5.4 pF, large beside the follower's gate
-xcin_n    inn gate_n cap_cmim w=60u l=60u
-xbias_p   vbg gate_p vss rppd w=0.5u l=9u                        $ about 5 kohm
+* The stage-2 drain falls about 0.5 V when the core wakes, and the coupling caps pass that step
+* to vbg. Their charge must come from vbg's 100 uA, so they are kept near 3 pF, not larger.
+xcin_p    inp gate_p cap_cmim w=44u l=44u                        $ 2.9 pF, 0.3 dB against the follower gate
+xcin_n    inn gate_n cap_cmim w=44u l=44u
+xbias_p   vbg gate_p vss rppd w=0.5u l=9u                        $ about 5 kohm, 15 ns with the coupling cap
 xbias_n   vbg gate_n vss rppd w=0.5u l=9u
 
 * followers from vbg

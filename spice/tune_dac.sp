@@ -101,6 +101,6 @@ xout       vtune_sel vtune vss rppd w=1u l=2u                        $ isolates 
 
 * power-down pull-up and decoupling
 xpullup    vtune en vdd vdd sg13_lv_pmos w=1u l=0.13u
-xdecouple  vdd vtune cap_cmim w=20u l=20u                          $ 0.6 pF to vdd, tau a few ns through the tree
+xdecouple  vdd vtune cap_cmim w=12u l=12u                          $ 0.2 pF to vdd; ib slews it down from vdd on wake-up, so it stays small
 
 .ends tune_dac
