@@ -48,6 +48,7 @@ QUANTITIES = {
     "buffer_gate":       ["v(xdut.vbg)"],
     "buffer_out":        ["v(outp)"],
     "i_follower":        [f"{device(peak + '.xfollow_p')}[ids]" for peak in PEAKS.values()],
+    "i_tune":            [f"{device(peak + '.xtune_p', 'pmos')}[ids]" for peak in PEAKS.values()],
     "i_stage1":          [f"{device(CORE + '.xstage1.xcs_p')}[ids]"],
     "i_stage2":          [f"{device(CORE + '.xstage2.xcs_p')}[ids]"],
     "supply_current":    ["-i(vdd)"],
@@ -157,8 +158,9 @@ def main():
             print(f"\ninput shunt capacitance per side at 4 GHz: {1e15 * nominal['cin_total'][0]:.0f} fF from the AC run "
                   f"(pad 150 fF, stage-1 Cgs {1e15 * cgs:.0f} fF, Cgd {1e15 * cgd:.0f} fF)")
             followers = ", ".join(f"{1e6 * current:.0f}" for current in nominal["i_follower"])
+            tunes = ", ".join(f"{1e6 * abs(current):.0f}" for current in nominal["i_tune"])
             print(f"stage currents per side {1e3 * nominal['i_stage1'][0]:.2f} and {1e3 * nominal['i_stage2'][0]:.2f} mA, "
-                  f"follower currents {followers} uA")
+                  f"follower currents {followers} uA, tune currents {tunes} uA")
             print(f"supply current {1e3 * nominal['supply_current'][0]:.2f} mA")
 
 

@@ -44,6 +44,15 @@ is about 0.5 V. The inductor still peaks, because the triode PMOS acts as a resi
 whose conductance follows vtune, but its loss at X is larger than planned and the tune range
 only moves the lower band edge. This stays open in signoff/pending.
 
+A run of the operating point at all five corners (the ``make oppoint`` deck with the five
+corners of the limits file, code 8) shows the cost. The tune current is 10 uA at slow_cold,
+31 uA at slow_hot, 71 uA at typ, 121 uA at fast_cold and 168 uA at fast_hot, because a triode
+PMOS passes a current set by its VSD, that is by vdd less the stack, and not by the DAC's
+replica. The inductance C_X/(gm_gyrator gm_follower) then moves several times over, and with it
+the peak frequency. That is the likely reason that the slow corners lose up to 4 dB and the trim range no longer
+covers the spread. The fix must give the tune PMOS its saturation margin, or hold the tune
+current to the constant-gm reference by a replica at the tune source's own VSD.
+
 1.5 Trim range off centre
 -------------------------
 

@@ -42,7 +42,7 @@ and the pytest suite under tests/.
      - The gyrator runs in weak inversion behind its coupling capacitor, and every stack must
        keep 100 mV at slow_cold, 1.08 V. The DAC replica runs at the tune source's VSD.
      - ``make oppoint`` at typ and slow_cold, 1.08 V. Still open: the tune PMOS is in triode
-       at both (section 3 of doc/oppoint.txt), and the DAC replica is diode-connected. Both
+       at both (doc/oppoint.txt), and the DAC replica is diode-connected. Both
        stand in signoff/pending.
    * - R4
      - The buffer's gate bias would exceed vdd at slow_cold with its output at 0.45 V.
