@@ -39,8 +39,8 @@ QUANTITIES = {
     "stage1_load_vdsat": [f"{device(CORE + '.xstage1.xload_p', 'pmos')}[vdss]"],
     "stage1_vgs":        [f"v({CORE}.xstage1.gate_p)"],
     "stage1_gds":        [f"{device(CORE + '.xstage1.xcs_p')}[gds]+{device(CORE + '.xstage1.xload_p', 'pmos')}[gds]"],
-    "stage1_cgs":        [f"{device(CORE + '.xstage1.xcs_p')}[cgs]"],
-    "stage1_cgd":        [f"{device(CORE + '.xstage1.xcs_p')}[cgd]"],
+    "stage1_cgs":        [f"{device(CORE + '.xstage1.xcs_p')}[cgs]+{device(CORE + '.xstage1.xcs_p')}[cgsol]"],
+    "stage1_cgd":        [f"{device(CORE + '.xstage1.xcs_p')}[cgd]+{device(CORE + '.xstage1.xcs_p')}[cgdol]"],
     "stage2_vds":        ["v(xdut.core_outp)"],
     "stage2_vdsat":      [f"{device(CORE + '.xstage2.xcs_p')}[vdss]"],
     "stage2_drop":       ["v(vdd)-v(xdut.core_outp)"],
@@ -156,7 +156,7 @@ def main():
                 print(f"{peak:<52}" + "".join(f"{ratio:>10.3f}" for ratio in ratios))
             cgs, cgd = nominal["stage1_cgs"][0], nominal["stage1_cgd"][0]
             print(f"\ninput shunt capacitance per side at 4 GHz: {1e15 * nominal['cin_total'][0]:.0f} fF from the AC run "
-                  f"(pad 150 fF, stage-1 Cgs {1e15 * cgs:.0f} fF, Cgd {1e15 * cgd:.0f} fF)")
+                  f"(pad 150 fF, stage-1 Cgs with overlap {1e15 * cgs:.0f} fF, Cgd {1e15 * cgd:.0f} fF)")
             followers = ", ".join(f"{1e6 * current:.0f}" for current in nominal["i_follower"])
             tunes = ", ".join(f"{1e6 * abs(current):.0f}" for current in nominal["i_tune"])
             print(f"stage currents per side {1e3 * nominal['i_stage1'][0]:.2f} and {1e3 * nominal['i_stage2'][0]:.2f} mA, "

@@ -37,15 +37,15 @@ active inductors back in charge of the response.
 1.4 Tune source in triode
 -------------------------
 
-``make oppoint`` shows the tune PMOS of both inductors at a VSD of 17 to 109 mV, against the
-100 mV margin above saturation that the headroom table asks for at slow_cold, 1.08 V. X sits
-near 1.0 V because the port rests at 0.45 to 0.53 V and the follower's VGS, with body effect,
-is about 0.5 V. The inductor still peaks, because the triode PMOS acts as a resistive pull-up
-whose conductance follows vtune, but its loss at X is larger than planned and the tune range
-only moves the lower band edge. This stays open in signoff/pending.
+``make oppoint`` shows the tune PMOS of both inductors short of saturation at typ and slow_cold,
+1.08 V: its VSD of 57 to 202 mV is 56 to 132 mV below its saturation voltage, where the
+headroom table asks for 100 mV above it. X sits near 0.9 to 1.0 V because the port rests at 0.42 to
+0.49 V and the follower's VGS, with body effect, is about 0.46 to 0.53 V. The inductor still
+peaks, because the PMOS acts as a pull-up whose conductance follows vtune, but its loss at X is
+larger than planned. This stays open in signoff/pending.
 
-A run of the operating point at all five corners (the ``make oppoint`` deck with the five
-corners of the limits file, code 8) shows the cost. The tune current is 10 uA at slow_cold,
+With the first inductor sizes, a run of the operating point at all five corners (the ``make
+oppoint`` deck with the five corners of the limits file, code 8) showed the cost. The tune current is 10 uA at slow_cold,
 31 uA at slow_hot, 71 uA at typ, 121 uA at fast_cold and 168 uA at fast_hot, because a triode
 PMOS passes a current set by its VSD, that is by vdd less the stack, and not by the DAC's
 replica. The inductance C_X/(gm_gyrator gm_follower) then moves several times over, and with it
@@ -60,6 +60,50 @@ At typ the edge difference (Sdd21 at 4.8 GHz less Sdd21 at 3.1 GHz) runs from -2
 to -1.09 dB at code 15 and never crosses zero, so the tester picks code 15 and the trimmed gain
 is the lowest of the sweep (11.79 dB, ``signoff sim signoff/gonpeak.toml sparams --corner
 typ``). The tanks peak near 3.3 GHz, too low for a flat band.
+
+The inductors were resized as in sections 1.6 to 1.9. The same bench now picks code 8 at typ,
+with 12.63 dB of minimum Sdd21, 1.32 dB of ripple and 5.33 dB of noise figure.
+
+1.6 Inductors self-resonating in the band
+-----------------------------------------
+
+The port capacitance of the first inductors (cross pair, gyrator gate and wire) resonated
+with their inductance at 3.7 to 3.9 GHz, so across the upper band they added capacitance and
+loss. In scratch AC runs they cost 1.8 dB at 4.8 GHz and 3 dB at 3.1 GHz against the same
+stages with no inductor. Stage 2 now carries a wide inductor that self-resonates near 4.3 GHz
+and hangs on its node through 1.5 pF, so the code sets how much of the low band it shunts,
+and the stage-1 inductor is coupled through only 32 fF.
+
+1.7 Too much tune range
+-----------------------
+
+A first cut with a wide tune PMOS moved the inductor current by four times over the codes.
+At high codes the inductor's series resonance with its coupling capacitor notched 3.1 GHz down
+to 6 dB. The replica ratio and the string step were chosen again so that the 16 codes span
+the typical tilt with room on both sides.
+
+1.8 Noise from the stage-1 inductor
+-----------------------------------
+
+A large coupling capacitor on the stage-1 inductor raised the noise figure to 6.7 dB, because
+the inductor's noise lands on the node that the input stage drives with the least gain ahead
+of it. The 32 fF coupling keeps the noise figure near 5.4 dB at typ.
+
+1.9 Trim crossing between two codes
+-----------------------------------
+
+With a 12 mV string step the typical tilt crossed zero between codes 8 and 9, and the tester
+picked code 9 with 0.4 dB less minimum gain. A 14 mV step (segments 1.95 um long) puts the
+crossing on the reset code.
+
+1.10 Gyrator-C limit at this supply
+-----------------------------------
+
+C_X is about 70 fF, mostly the follower's gate, and cancelling about 200 fF of node
+capacitance at 4 to 5 GHz needs about 3.4 mS in both the gyrator and the follower. Within the
+headroom of a 1.08 V stack the devices run at low current density, where their gm per unit of
+capacitance is low. The trim therefore flattens the band by cutting low-band gain, and the gain
+at 4.8 GHz sets the ceiling of the minimum.
 
 2 Bias and tune
 ===============

@@ -11,12 +11,12 @@ xbias_p   vb gate_p vss rppd w=0.5u l=9u                         $ about 5 kohm
 xbias_n   vb gate_n vss rppd w=0.5u l=9u
 
 * common source from vb
-xcs_p     outp gate_p vss vss sg13_lv_nmos w=52u l=0.13u ng=20   $ 3.3 mA at high density, Cgs small for stage 1
-xcs_n     outn gate_n vss vss sg13_lv_nmos w=52u l=0.13u ng=20
+xcs_p     outp gate_p vss vss sg13_lv_nmos w=54.5u l=0.13u ng=21 $ 3.8 mA at high density, Cgs small for stage 1
+xcs_n     outn gate_n vss vss sg13_lv_nmos w=54.5u l=0.13u ng=21
 
 * drain loads
-xload_p   vdd outp vss rppd w=4u l=2.6u                          $ about 200 ohm
-xload_n   vdd outn vss rppd w=4u l=2.6u
+xload_p   vdd outp vss rppd w=4u l=2.4u                          $ about 185 ohm, drain near 0.53 V at typ
+xload_n   vdd outn vss rppd w=4u l=2.4u
 
 * wire loads
 xwire_gp  gate_p vss cparasitic c=20f

@@ -15,26 +15,27 @@ xinv3_p  trim3_b trim3 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xinv3_n  trim3_b trim3 vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * replica of one tune-source finger
-xreplica   tap0 tap0 vdd vdd sg13_lv_pmos w=1u l=0.2u ng=1          $ a quarter of the 4u tune source, so code 8 gives about 4 ib
+xreplica   tap0 tap0 vdd vdd sg13_lv_pmos w=3.3u l=0.2u ng=2        $ code 0 gives 1.8 ib in stage 1, 9 ib in stage 2
 
-* string, 16 segments of about 450 ohm, 12 mV a code at 27 uA
-xseg0      tap0 tap1 vss rppd w=1u l=1.6u
-xseg1      tap1 tap2 vss rppd w=1u l=1.6u
-xseg2      tap2 tap3 vss rppd w=1u l=1.6u
-xseg3      tap3 tap4 vss rppd w=1u l=1.6u
-xseg4      tap4 tap5 vss rppd w=1u l=1.6u
-xseg5      tap5 tap6 vss rppd w=1u l=1.6u
-xseg6      tap6 tap7 vss rppd w=1u l=1.6u
-xseg7      tap7 tap8 vss rppd w=1u l=1.6u
-xseg8      tap8 tap9 vss rppd w=1u l=1.6u
-xseg9      tap9 tap10 vss rppd w=1u l=1.6u
-xseg10     tap10 tap11 vss rppd w=1u l=1.6u
-xseg11     tap11 tap12 vss rppd w=1u l=1.6u
-xseg12     tap12 tap13 vss rppd w=1u l=1.6u
-xseg13     tap13 tap14 vss rppd w=1u l=1.6u
-xseg14     tap14 tap15 vss rppd w=1u l=1.6u
-xseg15     tap15 tap16 vss rppd w=1u l=1.6u
-xfoot      tap16 ib vss rppd w=1u l=1.6u
+* string, 16 segments of about 540 ohm, 14 mV a code at 27 uA
+* The step puts the typical tilt crossing on the reset code.
+xseg0      tap0 tap1 vss rppd w=1u l=1.95u
+xseg1      tap1 tap2 vss rppd w=1u l=1.95u
+xseg2      tap2 tap3 vss rppd w=1u l=1.95u
+xseg3      tap3 tap4 vss rppd w=1u l=1.95u
+xseg4      tap4 tap5 vss rppd w=1u l=1.95u
+xseg5      tap5 tap6 vss rppd w=1u l=1.95u
+xseg6      tap6 tap7 vss rppd w=1u l=1.95u
+xseg7      tap7 tap8 vss rppd w=1u l=1.95u
+xseg8      tap8 tap9 vss rppd w=1u l=1.95u
+xseg9      tap9 tap10 vss rppd w=1u l=1.95u
+xseg10     tap10 tap11 vss rppd w=1u l=1.95u
+xseg11     tap11 tap12 vss rppd w=1u l=1.95u
+xseg12     tap12 tap13 vss rppd w=1u l=1.95u
+xseg13     tap13 tap14 vss rppd w=1u l=1.95u
+xseg14     tap14 tap15 vss rppd w=1u l=1.95u
+xseg15     tap15 tap16 vss rppd w=1u l=1.95u
+xfoot      tap16 ib vss rppd w=1u l=1.95u
 
 * switch tree, trim3 first
 xsw0_0_ln tap0 trim0_b l0_0 vss sg13_lv_nmos w=1u l=0.13u

@@ -1,0 +1,302 @@
+// ---------------------------------------------------------------- //
+// gonpeak_model.sv  real-number model of the receive LNA          //
+// ---------------------------------------------------------------- //
+
+`timescale 1ns/1ps
+
+// Every parameter defaults to zero and must be given from the corner's fit; the model stops
+// at time zero if one is missing.
+module gonpeak_model #(
+  parameter real PORT_OHMS         = 0.0,
+
+  // y parameters per side, y = G + j w C
+  parameter real STAGE1_G11        = 0.0,
+  parameter real STAGE1_C11        = 0.0,
+  parameter real STAGE1_G12        = 0.0,
+  parameter real STAGE1_C12        = 0.0,
+  parameter real STAGE1_G21        = 0.0,
+  parameter real STAGE1_C21        = 0.0,
+  parameter real STAGE1_G22        = 0.0,
+  parameter real STAGE1_C22        = 0.0,
+  parameter real STAGE2_G11        = 0.0,
+  parameter real STAGE2_C11        = 0.0,
+  parameter real STAGE2_G12        = 0.0,
+  parameter real STAGE2_C12        = 0.0,
+  parameter real STAGE2_G21        = 0.0,
+  parameter real STAGE2_C21        = 0.0,
+  parameter real STAGE2_G22        = 0.0,
+  parameter real STAGE2_C22        = 0.0,
+  parameter real BUFFER_G11        = 0.0,
+  parameter real BUFFER_C11        = 0.0,
+  parameter real BUFFER_G12        = 0.0,
+  parameter real BUFFER_C12        = 0.0,
+  parameter real BUFFER_G21        = 0.0,
+  parameter real BUFFER_C21        = 0.0,
+  parameter real BUFFER_G22        = 0.0,
+  parameter real BUFFER_C22        = 0.0,
+
+  // active inductors, quadratics in the tune code
+  parameter real PEAK1_CC          = 0.0,
+  parameter real PEAK1_CP          = 0.0,
+  parameter real PEAK1_GP0         = 0.0,
+  parameter real PEAK1_GP1         = 0.0,
+  parameter real PEAK1_GP2         = 0.0,
+  parameter real PEAK1_RS0         = 0.0,
+  parameter real PEAK1_RS1         = 0.0,
+  parameter real PEAK1_RS2         = 0.0,
+  parameter real PEAK1_L0          = 0.0,
+  parameter real PEAK1_L1          = 0.0,
+  parameter real PEAK1_L2          = 0.0,
+  parameter real PEAK2_CC          = 0.0,
+  parameter real PEAK2_CP          = 0.0,
+  parameter real PEAK2_GP0         = 0.0,
+  parameter real PEAK2_GP1         = 0.0,
+  parameter real PEAK2_GP2         = 0.0,
+  parameter real PEAK2_RS0         = 0.0,
+  parameter real PEAK2_RS1         = 0.0,
+  parameter real PEAK2_RS2         = 0.0,
+  parameter real PEAK2_L0          = 0.0,
+  parameter real PEAK2_L1          = 0.0,
+  parameter real PEAK2_L2          = 0.0,
+
+  // noise and compression
+  parameter real STAGE1_NOISE_FACTOR = 0.0,
+  parameter real STAGE2_NOISE_FACTOR = 0.0,
+  parameter real BUFFER_NOISE_FACTOR = 0.0,
+  parameter real STAGE1_VSAT       = 0.0,
+  parameter real STAGE2_VSAT       = 0.0,
+  parameter real BUFFER_VSAT       = 0.0,
+
+  // power states and settling
+  parameter real PDOWN_CURRENT     = 0.0,
+  parameter real BIAS_CURRENT      = 0.0,
+  parameter real ACTIVE_CURRENT    = 0.0,
+  parameter real TAU_BIAS          = 0.0,
+  parameter real TAU_CORE          = 0.0
+) (
+  input  logic       en,
+  input  logic       clk,
+  input  logic [3:0] trim,
+  output logic       ready,
+  output real        idd,
+  output real        envelope
+);
+
+  localparam real PI          = 3.14159265358979;
+  localparam int  DF_POINTS   = 64;
+  localparam real ONE_DB      = 0.891250938133746;
+
+  // ---------------------------------------------------------------- //
+  // complex arithmetic                                               //
+  // ---------------------------------------------------------------- //
+  // Icarus has no unpacked structs, so a complex number is two reals packed as bits.
+  typedef logic [127:0] complex_t;
+
+  function automatic complex_t cplx(input real re, input real im);
+    return {$realtobits(re), $realtobits(im)};
+  endfunction
+
+  function automatic real re(input complex_t z);
+    return $bitstoreal(z[127:64]);
+  endfunction
+
+  function automatic real im(input complex_t z);
+    return $bitstoreal(z[63:0]);
+  endfunction
+
+  function automatic complex_t add(input complex_t a, input complex_t b);
+    return cplx(re(a) + re(b), im(a) + im(b));
+  endfunction
+
+  function automatic complex_t sub(input complex_t a, input complex_t b);
+    return cplx(re(a) - re(b), im(a) - im(b));
+  endfunction
+
+  function automatic complex_t mul(input complex_t a, input complex_t b);
+    return cplx(re(a) * re(b) - im(a) * im(b), re(a) * im(b) + im(a) * re(b));
+  endfunction
+
+  function automatic complex_t div(input complex_t a, input complex_t b);
+    real norm;
+    norm = re(b) * re(b) + im(b) * im(b);
+    return cplx((re(a) * re(b) + im(a) * im(b)) / norm, (im(a) * re(b) - re(a) * im(b)) / norm);
+  endfunction
+
+  function automatic complex_t inv(input complex_t z);
+    return div(cplx(1.0, 0.0), z);
+  endfunction
+
+  function automatic real mag(input complex_t z);
+    return $sqrt(re(z) * re(z) + im(z) * im(z));
+  endfunction
+
+  // G + j w C
+  function automatic complex_t gc(input real g, input real c, input real omega);
+    return cplx(g, omega * c);
+  endfunction
+
+  // ---------------------------------------------------------------- //
+  // tanks                                                            //
+  // ---------------------------------------------------------------- //
+  function automatic real quadratic(input real c0, input real c1, input real c2, input int code);
+    return c0 + c1 * code + c2 * code * code;
+  endfunction
+
+  // coupling capacitor in series with gp || cp || (rs + j w l)
+  function automatic complex_t inductor(input real omega, input real cc, input real cp,
+                                        input real gp, input real rs, input real l);
+    complex_t port;
+    port = add(gc(gp, cp, omega), inv(cplx(rs, omega * l)));
+    return inv(add(inv(cplx(0.0, omega * cc)), inv(port)));
+  endfunction
+
+  function automatic complex_t peak1(input int code, input real omega);
+    return inductor(omega, PEAK1_CC, PEAK1_CP, quadratic(PEAK1_GP0, PEAK1_GP1, PEAK1_GP2, code),
+                    quadratic(PEAK1_RS0, PEAK1_RS1, PEAK1_RS2, code), quadratic(PEAK1_L0, PEAK1_L1, PEAK1_L2, code));
+  endfunction
+
+  function automatic complex_t peak2(input int code, input real omega);
+    return inductor(omega, PEAK2_CC, PEAK2_CP, quadratic(PEAK2_GP0, PEAK2_GP1, PEAK2_GP2, code),
+                    quadratic(PEAK2_RS0, PEAK2_RS1, PEAK2_RS2, code), quadratic(PEAK2_L0, PEAK2_L1, PEAK2_L2, code));
+  endfunction
+
+  // ---------------------------------------------------------------- //
+  // small-signal chain                                               //
+  // ---------------------------------------------------------------- //
+  // Gain per side from the source EMF to node k: 0 the input pin, 1 stage 1, 2 stage 2,
+  // 3 the output port. Each stage is -y21 Z, where Z is its own y22 in parallel with its
+  // active inductor and the input of the stage after it.
+  function automatic complex_t gain(input int code, input real freq, input int node);
+    real      omega;
+    complex_t load_buffer, gain_buffer, input_buffer;
+    complex_t load2, gain2, input2;
+    complex_t load1, gain1, input1;
+    complex_t source, to_pin;
+    omega = 2.0 * PI * freq;
+
+    load_buffer  = add(gc(BUFFER_G22, BUFFER_C22, omega), cplx(1.0 / PORT_OHMS, 0.0));
+    gain_buffer  = sub(cplx(0.0, 0.0), div(gc(BUFFER_G21, BUFFER_C21, omega), load_buffer));
+    input_buffer = add(gc(BUFFER_G11, BUFFER_C11, omega), mul(gc(BUFFER_G12, BUFFER_C12, omega), gain_buffer));
+
+    load2  = add(add(gc(STAGE2_G22, STAGE2_C22, omega), peak2(code, omega)), input_buffer);
+    gain2  = sub(cplx(0.0, 0.0), div(gc(STAGE2_G21, STAGE2_C21, omega), load2));
+    input2 = add(gc(STAGE2_G11, STAGE2_C11, omega), mul(gc(STAGE2_G12, STAGE2_C12, omega), gain2));
+
+    load1  = add(add(gc(STAGE1_G22, STAGE1_C22, omega), peak1(code, omega)), input2);
+    gain1  = sub(cplx(0.0, 0.0), div(gc(STAGE1_G21, STAGE1_C21, omega), load1));
+    input1 = add(gc(STAGE1_G11, STAGE1_C11, omega), mul(gc(STAGE1_G12, STAGE1_C12, omega), gain1));
+
+    source = cplx(1.0 / PORT_OHMS, 0.0);
+    to_pin = div(source, add(source, input1));
+    case (node)
+      0:       return to_pin;
+      1:       return mul(to_pin, gain1);
+      2:       return mul(mul(to_pin, gain1), gain2);
+      default: return mul(mul(mul(to_pin, gain1), gain2), gain_buffer);
+    endcase
+  endfunction
+
+  function automatic real sdd21_db(input int code, input real freq);
+    return 20.0 * $log10(2.0 * mag(gain(code, freq, 3)));
+  endfunction
+
+  // ---------------------------------------------------------------- //
+  // noise figure                                                     //
+  // ---------------------------------------------------------------- //
+  function automatic real noise_figure_db(input int code, input real freq);
+    real gain1, gain2;
+    gain1 = mag(gain(code, freq, 1));
+    gain2 = mag(gain(code, freq, 2));
+    return 10.0 * $log10(STAGE1_NOISE_FACTOR + (STAGE2_NOISE_FACTOR - 1.0) / (gain1 * gain1)
+                         + (BUFFER_NOISE_FACTOR - 1.0) / (gain2 * gain2));
+  endfunction
+
+  // ---------------------------------------------------------------- //
+  // compression                                                      //
+  // ---------------------------------------------------------------- //
+  // fundamental of vsat tanh(g x / vsat) for a sine of amplitude x
+  function automatic real compressed(input real amplitude, input real g, input real vsat);
+    real total, theta;
+    total = 0.0;
+    for (int k = 0; k < DF_POINTS; k++) begin
+      theta = 2.0 * PI * (k + 0.5) / DF_POINTS;
+      total += vsat * $tanh(g * amplitude * $sin(theta) / vsat) * $sin(theta);
+    end
+    return 2.0 * total / DF_POINTS;
+  endfunction
+
+  // output amplitude over linear output amplitude, for a differential source EMF
+  function automatic real compression(input int code, input real freq, input real drive);
+    real pin, gain1, gain2, gain3, stage1, stage2, stage3;
+    pin    = mag(gain(code, freq, 0));
+    gain1  = mag(gain(code, freq, 1)) / pin;
+    gain2  = mag(gain(code, freq, 2)) / mag(gain(code, freq, 1));
+    gain3  = mag(gain(code, freq, 3)) / mag(gain(code, freq, 2));
+    stage1 = compressed(pin * drive, gain1, STAGE1_VSAT);
+    stage2 = compressed(stage1, gain2, STAGE2_VSAT);
+    stage3 = compressed(stage2, gain3, BUFFER_VSAT);
+    return stage3 / (mag(gain(code, freq, 3)) * drive);
+  endfunction
+
+  // available input power at 1 dB compression, bisected in log drive
+  function automatic real p1db_dbm(input int code, input real freq);
+    real low, high, middle, drive;
+    low  = $ln(1e-6);
+    high = $ln(10.0);
+    if (compression(code, freq, $exp(high)) > ONE_DB) return 10.0 * $log10(100.0 / (8.0 * 2.0 * PORT_OHMS) / 1e-3);
+    for (int step = 0; step < 60; step++) begin
+      middle = (low + high) / 2.0;
+      if (compression(code, freq, $exp(middle)) > ONE_DB) low = middle;
+      else                                                high = middle;
+    end
+    drive = $exp((low + high) / 2.0);
+    return 10.0 * $log10(drive * drive / (8.0 * 2.0 * PORT_OHMS) / 1e-3);
+  endfunction
+
+  // ---------------------------------------------------------------- //
+  // power states and wake-up                                         //
+  // ---------------------------------------------------------------- //
+  logic    clk_gated, bias_en, core_en;
+  realtime bias_rise, core_rise;
+
+  assign clk_gated = clk & en;
+
+  gonpeak_sequencer sequencer (
+    .clk     (clk_gated),
+    .en      (en),
+    .bias_en (bias_en),
+    .core_en (core_en),
+    .ready   (ready)
+  );
+
+  always @* begin
+    if (core_en)      idd = ACTIVE_CURRENT;
+    else if (bias_en) idd = BIAS_CURRENT;
+    else              idd = PDOWN_CURRENT;
+  end
+
+  always @(posedge bias_en) bias_rise = $realtime;
+  always @(posedge core_en) core_rise = $realtime;
+
+  // output amplitude over its settled value, updated every nanosecond
+  initial envelope = 0.0;
+  always #1 begin
+    if (core_en)
+      envelope = (1.0 - $exp(-($realtime - bias_rise) / (TAU_BIAS * 1e9)))
+               * (1.0 - $exp(-($realtime - core_rise) / (TAU_CORE * 1e9)));
+    else
+      envelope = 0.0;
+  end
+
+  // ---------------------------------------------------------------- //
+  // parameter check                                                  //
+  // ---------------------------------------------------------------- //
+  initial begin
+    if (PORT_OHMS <= 0.0 || STAGE1_G21 == 0.0 || STAGE2_G21 == 0.0 || BUFFER_G21 == 0.0
+        || PEAK1_CC <= 0.0 || PEAK2_CC <= 0.0 || PEAK1_L0 <= 0.0 || PEAK2_L0 <= 0.0
+        || STAGE1_NOISE_FACTOR < 1.0 || STAGE1_VSAT <= 0.0 || STAGE2_VSAT <= 0.0 || BUFFER_VSAT <= 0.0
+        || ACTIVE_CURRENT <= 0.0 || TAU_BIAS <= 0.0 || TAU_CORE <= 0.0)
+      $fatal(1, "gonpeak_model: a fitted parameter is missing");
+  end
+
+endmodule
