@@ -9,7 +9,7 @@ CONFIG  := signoff/gonpeak.toml
 
 IVERILOG_FLAGS := -g2012 -Wall
 
-.PHONY: all deps rtl sequencer-test flow main check test signoff pending oppoint plots clean
+.PHONY: all deps rtl sequencer-test sequencer-bench model-test flow main check test signoff pending oppoint plots clean
 
 all: rtl
 
@@ -31,6 +31,18 @@ build/rtl/tb_gonpeak_sequencer.vvp: rtl/gonpeak_sequencer.sv tb/tb_gonpeak_seque
 sequencer-test: build/rtl/tb_gonpeak_sequencer.vvp
 	vvp -n $<
 
+# The sign-off bench takes the failure count as its figure, so a failing run must still
+# print it; a run that stops early prints no count and fails on its own.
+sequencer-bench: build/rtl/tb_gonpeak_sequencer.vvp
+	vvp -n $< | grep -E '^(FAIL|failures)'
+
+build/rtl/tb_gonpeak_model.vvp: rtl/gonpeak_model.sv rtl/gonpeak_sequencer.sv tb/tb_gonpeak_model.sv
+	mkdir -p build/rtl
+	iverilog $(IVERILOG_FLAGS) -o $@ -s tb_gonpeak_model $^
+
+model-test: build/rtl/tb_gonpeak_model.vvp
+	vvp -n $<
+
 # ---------------------------------------------------------------- sequencer layout
 flow:
 	flow/run.sh
@@ -38,12 +50,12 @@ flow:
 # ---------------------------------------------------------------- main job
 # The typical-corner S-parameters and the wake-up of the whole macro.
 main: rtl
-	$(SIGNOFF) sim $(CONFIG) sparams wake --corner typ -j $(JOBS)
+	$(SIGNOFF) sim $(CONFIG) sparams wake --corner typ --samples 0 -j $(JOBS)
 
 # ---------------------------------------------------------------- tests and sign-off
 check: test pending signoff
 
-test: sequencer-test
+test: sequencer-test model-test
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl

@@ -15,11 +15,12 @@ from measure.checks import MeasureError
 
 CODES          = range(16)
 FIT_CODES      = (0, 3, 6, 9, 12, 15)
-FIT_SWEEP      = "lin 15 2.5e9 6e9"
+BLOCK_SWEEP    = "lin 9 3e9 5e9"
+PEAK_SWEEP     = "lin 15 2.5e9 6e9"
 LOW_SWEEP      = "dec 10 1e5 2.5e9"
 TONE_HZ        = 4e9
 NOISE_HZ       = 4.8e9
-DRIVES         = (0.004, 0.02, 0.04, 0.06, 0.08, 0.11, 0.15, 0.2)
+DRIVES         = (0.004, 0.02, 0.04, 0.06, 0.08, 0.11, 0.15, 0.2)      # differential EMF, V peak
 TONE_PERIODS   = 12
 WINDOW_PERIODS = 4
 BIAS_LINES     = ("vbp", "vb", "vbg", "vbn", "vtune")
@@ -56,8 +57,8 @@ def inductor_parameters(netlist_text):
         tokens = line.split()
         if not tokens or not tokens[0].lower().startswith("x"):
             continue
-        cell = next((index for index, token in enumerate(tokens) if "=" not in token and index and
-                     token in ("lna_input_stage", "lna_gain_stage", "active_inductor")), None)
+        cell = next((index for index, token in enumerate(tokens[1:], start=1)
+                     if token in ("lna_input_stage", "lna_gain_stage", "active_inductor")), None)
         if cell is not None:
             instances.append((tokens[cell], tokens[1:cell], " ".join(tokens[cell + 1:])))
     stage1 = [nodes for cell, nodes, _ in instances if cell == "lna_input_stage"]
@@ -111,8 +112,10 @@ def block_lines(inductors, blocks):
     return "\n".join(lines[block] for block in blocks) + "\n"
 
 
+# Keep to four ports a deck. One .sp of three blocks with 12 ports ran for over ten minutes,
+# where three decks of four ports take about a second each.
 def ports(inputs, outputs):
-    """Ports 1 and 2 straight on the inputs, 3 and 4 behind bias tees on the outputs."""
+    """Ports straight on the inputs, which are all AC-coupled, and behind bias tees on the outputs."""
     text = ""
     for number, node in enumerate(inputs, start=1):
         text += f"vport{number}   {node} 0 dc 0 ac 1 portnum {number} z0 50\n"
@@ -125,8 +128,7 @@ def ports(inputs, outputs):
 def differential(path, first, second):
     """Sdd of ports (first, second) from a wrdata file of S vectors."""
     names = [f"S_{row}_{column}" for row in (first, second) for column in (first, second)]
-    freq, vectors = ngspice.read_wrdata(path, names)
-    s = {name: vectors[name] for name in names}
+    freq, s = ngspice.read_wrdata(path, names)
     return freq, (s[names[0]] - s[names[1]] - s[names[2]] + s[names[3]]) / 2
 
 
@@ -148,7 +150,7 @@ def fit_blocks(folder, header_path, netlist, inductors):
         vectors = " ".join(rfdeck.S_VECTORS)
         deck = (prelude(header_path, netlist, f"{name} y parameters") + "\n* block\n" + block_lines(inductors, blocks)
                 + ports(inputs, outputs)
-                + f".control\nset wr_singlescale\nset wr_vecnames\nsp {FIT_SWEEP}\nwrdata {name}_band.txt {vectors}\n"
+                + f".control\nset wr_singlescale\nset wr_vecnames\nsp {BLOCK_SWEEP}\nwrdata {name}_band.txt {vectors}\n"
                   f"sp {LOW_SWEEP}\nwrdata {name}_low.txt {vectors}\n.endc\n.end\n")
         rfdeck.run(folder, name, deck)
         freq, dd = two_port(folder / f"{name}_band.txt")
@@ -162,8 +164,11 @@ def fit_blocks(folder, header_path, netlist, inductors):
 
 
 def fit_inductors(folder, header_path, netlist, inductors):
-    """Both active inductors at the fit codes; cc and cp averaged, the rest as code quadratics."""
-    loop = "\n".join(f"alterparam code={code}\nreset\nsp {FIT_SWEEP}\nwrdata peaks_{code}.txt {' '.join(rfdeck.S_VECTORS)}"
+    """Both active inductors at the fit codes; cc averaged, the rest as cubics in the code.
+
+    1/L is fitted rather than L, because L falls about as 1/code.
+    """
+    loop = "\n".join(f"alterparam code={code}\nreset\nsp {PEAK_SWEEP}\nwrdata peaks_{code}.txt {' '.join(rfdeck.S_VECTORS)}"
                      for code in FIT_CODES)
     deck = (prelude(header_path, netlist, "active inductors") + "\n* inductors\n"
             + block_lines(inductors, ["peak1", "peak2"]) + ports(("mid_p", "mid_n", "core_p", "core_n"), ())
@@ -179,9 +184,10 @@ def fit_inductors(folder, header_path, netlist, inductors):
             worst = max(worst, error)
             for key, value in found.items():
                 elements[key].append(value)
-        fitted[name] = {"cc": float(np.mean(elements["cc"])), "cp": float(np.mean(elements["cp"])), "error": worst}
-        for key in ("gp", "rs", "l"):
-            fitted[name][key] = modelfit.code_polynomial(FIT_CODES, elements[key])
+        elements["gamma"] = [1 / inductance for inductance in elements.pop("l")]
+        fitted[name] = {"cc": float(np.mean(elements["cc"])), "error": worst}
+        for key in ("cp", "gp", "rs", "gamma"):
+            fitted[name][key] = modelfit.code_polynomial(FIT_CODES, elements[key], degree=3)
     return fitted
 
 
@@ -295,8 +301,7 @@ def model_parameters(blocks, peaks, taus, currents, factors, saturation):
             parameters[f"{prefix}_{key.upper()}"] = blocks[name][key]
     for name, prefix in (("peak1", "PEAK1"), ("peak2", "PEAK2")):
         parameters[f"{prefix}_CC"] = peaks[name]["cc"]
-        parameters[f"{prefix}_CP"] = peaks[name]["cp"]
-        for key in ("gp", "rs", "l"):
+        for key in ("cp", "gp", "rs", "gamma"):
             for order, value in enumerate(peaks[name][key]):
                 parameters[f"{prefix}_{key.upper()}{order}"] = value
     for stage, prefix, factor in zip(("stage1", "stage2", "buffer"), ("STAGE1", "STAGE2", "BUFFER"), factors):
@@ -316,8 +321,9 @@ def run_model(folder, parameters):
 module model_run;
 
   localparam realtime ENABLE_AT = 20.0;
+  localparam realtime GIVE_UP   = 5000.0;
 
-  logic       en   = 1'b0;
+  logic       en;
   logic       clk  = 1'b0;
   logic [3:0] trim = 4'd{rfdeck.RESET_CODE};
   logic       ready;
@@ -331,11 +337,17 @@ module model_run;
   always #15.625 clk = ~clk;
 
   initial begin
+    #GIVE_UP $fatal(1, "the model never settled");
+  end
+
+  // en falls from unknown at time zero, which resets the sequencer
+  initial begin
+    en = 1'b0;
     for (int code = 0; code < 16; code++)
       $display("model_sdd21_code%0d_db = %.4f", code, model.sdd21_db(code, {TONE_HZ:g}));
     $display("p1db_dbm = %.4f", model.p1db_dbm({rfdeck.RESET_CODE}, {TONE_HZ:g}));
     $display("model_nf_db = %.4f", model.noise_figure_db({rfdeck.RESET_CODE}, {NOISE_HZ:g}));
-    #1 $display("model_pdown_ua = %.4f", idd * 1e6);
+    #1 $display("model_pdown_ua = %.5f", idd * 1e6);
     #(ENABLE_AT - 1) en = 1'b1;
     wait (envelope >= 10.0 ** (-1.0 / 20.0));
     wake = $realtime - ENABLE_AT;
@@ -369,20 +381,23 @@ def main():
     header_path.write_text(header)
 
     try:
+        # block fits
         inductors = inductor_parameters(netlist.read_text())
         blocks = fit_blocks(folder, header_path, netlist, inductors)
         peaks = fit_inductors(folder, header_path, netlist, inductors)
         taus = fit_bias_lines(folder, header_path, netlist)
         currents, factors, cumulative, saturation = chain(folder, header, header_path, netlist, inductors)
-    except MeasureError as error:
-        sys.exit(f"error: {error}")
-    parameters = model_parameters(blocks, peaks, taus, currents, factors, saturation)
-    model = run_model(folder, parameters)
-    transistors = transistor_sdd21(folder, header_path, netlist)
+        parameters = model_parameters(blocks, peaks, taus, currents, factors, saturation)
+        (folder / "model_parameters.txt").write_text("".join(f"{name:<20} {value:.6e}\n" for name, value in parameters.items()))
 
-    errors = [abs(model[f"model_sdd21_code{code}_db"] - transistors[code]) for code in CODES]
-    worst = int(np.argmax(errors))
-    print(f"sdd21_error_db = {max(errors):.4f}")
+        # model against transistors
+        model = run_model(folder, parameters)
+        transistors = transistor_sdd21(folder, header_path, netlist)
+        error, worst = modelfit.worst_difference({code: model[f"model_sdd21_code{code}_db"] for code in CODES}, transistors)
+    except MeasureError as failure:
+        sys.exit(f"error: {failure}")
+
+    print(f"sdd21_error_db = {error:.4f}")
     print(f"p1db_dbm = {model['p1db_dbm']:.4f}")
     print(f"worst_code = {worst}")
     for code in (0, rfdeck.RESET_CODE, 15):
@@ -393,11 +408,9 @@ def main():
     print(f"model_wake_ns = {model['model_wake_ns']:.2f}")
     print(f"model_ready_ns = {model['model_ready_ns']:.2f}")
     print(f"model_active_ma = {model['model_active_ma']:.4f}")
-    print(f"model_pdown_ua = {model['model_pdown_ua']:.4f}")
+    print(f"model_pdown_ua = {model['model_pdown_ua']:.5f}")
     print(f"fit_error_y = {max(blocks[name]['error'] for name in blocks):.4f}")
     print(f"fit_error_peak = {max(peaks[name]['error'] for name in peaks):.4f}")
-    for name, value in parameters.items():
-        (folder / "model_parameters.txt").open("a").write(f"{name:<20} {value:.6e}\n")
 
 
 if __name__ == "__main__":

@@ -15,7 +15,7 @@ MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ng
 BLOCKS = ["lna_input_stage", "active_inductor", "lna_gain_stage", "lna_core", "output_buffer", "bias_gen", "tune_dac", "gonpeak"]
 
 # name, process, passives, supply, temperature
-CORNERS = [("typ", "tt", "typ", 1.08, 27), ("slow_cold", "ss", "wcs", 1.08, -40)]
+CORNERS = [("typ", "tt", "typ", 1.08, 27), ("slow_cold", "ss", "wcs", 1.08, -40), ("fast_cold", "ff", "bcs", 1.32, -40)]
 CODES = [0, 8, 15]
 
 CORE = "xdut.xcore"

@@ -14,8 +14,8 @@ import rfdeck
 from measure import band, mixedmode, ngspice, trim
 
 ROOT = Path(__file__).resolve().parent.parent
-SPARAMS = ROOT / "build/signoff/gonpeak.sim.sparams/spec/sparams/typ"
-WAKE = ROOT / "build/signoff/gonpeak.sim.wake/spec/wake/typ"
+SPARAMS = ROOT / "build/signoff/gonpeak.sim.sparams+wake/spec/sparams/typ"
+WAKE = ROOT / "build/signoff/gonpeak.sim.sparams+wake/spec/wake/typ"
 DOC = ROOT / "doc"
 NOTE = "schematic, typ; drawn by benches/plots.py from make main"
 

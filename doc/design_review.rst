@@ -94,9 +94,10 @@ and the pytest suite under tests/.
      - Every current of the active inductor is a ratio of the tune current, and the
        cancellation ratio stays at or below 0.8 at codes 0 and 15, fast_cold and slow_cold,
        with 3 sigma mismatch on the cross pair.
-     - ``make oppoint`` prints the ratio at codes 0, 8 and 15 at typ and slow_cold; stability
-       at every corner. Not covered yet: fast_cold in the table, and the 100-sample kick at
-       codes 0 and 15 under mismatch. Both stand in signoff/pending.
+     - ``make oppoint`` prints the ratio at codes 0, 8 and 15 at typ and slow_cold (1.08 V)
+       and fast_cold (1.32 V); stability at every corner. Not covered yet: 3 sigma mismatch on
+       the cross pair, and the 100-sample kick at codes 0 and 15 under mismatch. Both stand in
+       signoff/pending.
    * - R11
      - Inputs DC-coupled behind a board capacitor, and a slow vtune, make wake-up about
        1.17 us.
@@ -108,7 +109,8 @@ and the pytest suite under tests/.
      - CI was undercounted at 30 minutes.
      - minor
      - wake is 0.85 us long, and faults aim at short benches.
-     - The time of the CI run, recorded in the README.
+     - The time of the CI run, recorded in the README (12 minutes on 8 cores for the run
+       before the model bench and two faults were added).
    * - R13
      - A code picked at each corner's own supply and temperature hides a tilt that drifts with
        temperature.

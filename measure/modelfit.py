@@ -213,24 +213,6 @@ def stage_noise_factors(cumulative_db, gains):
     return factors
 
 
-def friis_db(factors, gains):
-    """Noise figure of the cascade that stage_noise_factors describes."""
-    factors = finite_array(factors, "factors")
-    magnitude = np.abs(finite_array(gains, "gains", complex_ok=True))
-    if factors.ndim != 1 or magnitude.size < factors.size - 1:
-        raise MeasureError("each stage after the first needs the gain ahead of it")
-    total = factors[0] + sum((factors[k] - 1) / magnitude[k - 1] ** 2 for k in range(1, factors.size))
-    return float(10 * np.log10(total))
-
-
-def available_power_dbm(source_amplitude, source_ohms=Z0_DIFFERENTIAL):
-    """Available power of a sine source of this peak EMF behind source_ohms, in dBm."""
-    amplitude = finite_array(source_amplitude, "source_amplitude")
-    if (amplitude <= 0).any():
-        raise MeasureError("source_amplitude must be positive")
-    return 10 * np.log10(amplitude ** 2 / (8 * positive_number(source_ohms, "source_ohms")) / 1e-3)
-
-
 # ---------------------------------------------------------------- #
 # settling                                                         #
 # ---------------------------------------------------------------- #
@@ -255,3 +237,19 @@ def corner_time_constant(freq, magnitude, passband):
     fraction = (np.log(magnitude[index - 1] / level)) / np.log(magnitude[index - 1] / magnitude[index])
     corner = np.exp(np.log(freq[index - 1]) + fraction * (np.log(freq[index]) - np.log(freq[index - 1])))
     return float(1 / (2 * np.pi * corner))
+
+
+# ---------------------------------------------------------------- #
+# agreement                                                        #
+# ---------------------------------------------------------------- #
+def worst_difference(model, reference):
+    """Largest |model - reference| over the keys of both; returns (difference, key)."""
+    if not isinstance(model, dict) or not isinstance(reference, dict):
+        raise MeasureError("model and reference must be dictionaries of figures")
+    if not model or set(model) != set(reference):
+        raise MeasureError("model and reference must hold the same keys")
+    keys = sorted(model)
+    differences = np.abs(finite_array([model[key] for key in keys], "model")
+                         - finite_array([reference[key] for key in keys], "reference"))
+    worst = int(np.argmax(differences))
+    return float(differences[worst]), keys[worst]

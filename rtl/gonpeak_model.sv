@@ -4,75 +4,87 @@
 
 `timescale 1ns/1ps
 
-// Every parameter defaults to zero and must be given from the corner's fit; the model stops
-// at time zero if one is missing.
+// Every parameter defaults to zero and must come from the corner's fit. The model stops at
+// time zero where one that cannot be zero is missing.
 module gonpeak_model #(
-  parameter real PORT_OHMS         = 0.0,
+  parameter real PORT_OHMS           = 0.0,
 
   // y parameters per side, y = G + j w C
-  parameter real STAGE1_G11        = 0.0,
-  parameter real STAGE1_C11        = 0.0,
-  parameter real STAGE1_G12        = 0.0,
-  parameter real STAGE1_C12        = 0.0,
-  parameter real STAGE1_G21        = 0.0,
-  parameter real STAGE1_C21        = 0.0,
-  parameter real STAGE1_G22        = 0.0,
-  parameter real STAGE1_C22        = 0.0,
-  parameter real STAGE2_G11        = 0.0,
-  parameter real STAGE2_C11        = 0.0,
-  parameter real STAGE2_G12        = 0.0,
-  parameter real STAGE2_C12        = 0.0,
-  parameter real STAGE2_G21        = 0.0,
-  parameter real STAGE2_C21        = 0.0,
-  parameter real STAGE2_G22        = 0.0,
-  parameter real STAGE2_C22        = 0.0,
-  parameter real BUFFER_G11        = 0.0,
-  parameter real BUFFER_C11        = 0.0,
-  parameter real BUFFER_G12        = 0.0,
-  parameter real BUFFER_C12        = 0.0,
-  parameter real BUFFER_G21        = 0.0,
-  parameter real BUFFER_C21        = 0.0,
-  parameter real BUFFER_G22        = 0.0,
-  parameter real BUFFER_C22        = 0.0,
+  parameter real STAGE1_G11          = 0.0,
+  parameter real STAGE1_C11          = 0.0,
+  parameter real STAGE1_G12          = 0.0,
+  parameter real STAGE1_C12          = 0.0,
+  parameter real STAGE1_G21          = 0.0,
+  parameter real STAGE1_C21          = 0.0,
+  parameter real STAGE1_G22          = 0.0,
+  parameter real STAGE1_C22          = 0.0,
+  parameter real STAGE2_G11          = 0.0,
+  parameter real STAGE2_C11          = 0.0,
+  parameter real STAGE2_G12          = 0.0,
+  parameter real STAGE2_C12          = 0.0,
+  parameter real STAGE2_G21          = 0.0,
+  parameter real STAGE2_C21          = 0.0,
+  parameter real STAGE2_G22          = 0.0,
+  parameter real STAGE2_C22          = 0.0,
+  parameter real BUFFER_G11          = 0.0,
+  parameter real BUFFER_C11          = 0.0,
+  parameter real BUFFER_G12          = 0.0,
+  parameter real BUFFER_C12          = 0.0,
+  parameter real BUFFER_G21          = 0.0,
+  parameter real BUFFER_C21          = 0.0,
+  parameter real BUFFER_G22          = 0.0,
+  parameter real BUFFER_C22          = 0.0,
 
-  // active inductors, quadratics in the tune code
-  parameter real PEAK1_CC          = 0.0,
-  parameter real PEAK1_CP          = 0.0,
-  parameter real PEAK1_GP0         = 0.0,
-  parameter real PEAK1_GP1         = 0.0,
-  parameter real PEAK1_GP2         = 0.0,
-  parameter real PEAK1_RS0         = 0.0,
-  parameter real PEAK1_RS1         = 0.0,
-  parameter real PEAK1_RS2         = 0.0,
-  parameter real PEAK1_L0          = 0.0,
-  parameter real PEAK1_L1          = 0.0,
-  parameter real PEAK1_L2          = 0.0,
-  parameter real PEAK2_CC          = 0.0,
-  parameter real PEAK2_CP          = 0.0,
-  parameter real PEAK2_GP0         = 0.0,
-  parameter real PEAK2_GP1         = 0.0,
-  parameter real PEAK2_GP2         = 0.0,
-  parameter real PEAK2_RS0         = 0.0,
-  parameter real PEAK2_RS1         = 0.0,
-  parameter real PEAK2_RS2         = 0.0,
-  parameter real PEAK2_L0          = 0.0,
-  parameter real PEAK2_L1          = 0.0,
-  parameter real PEAK2_L2          = 0.0,
+  // active inductors, cubics in the tune code; GAMMA is 1/L
+  parameter real PEAK1_CC            = 0.0,
+  parameter real PEAK1_CP0           = 0.0,
+  parameter real PEAK1_CP1           = 0.0,
+  parameter real PEAK1_CP2           = 0.0,
+  parameter real PEAK1_CP3           = 0.0,
+  parameter real PEAK1_GP0           = 0.0,
+  parameter real PEAK1_GP1           = 0.0,
+  parameter real PEAK1_GP2           = 0.0,
+  parameter real PEAK1_GP3           = 0.0,
+  parameter real PEAK1_RS0           = 0.0,
+  parameter real PEAK1_RS1           = 0.0,
+  parameter real PEAK1_RS2           = 0.0,
+  parameter real PEAK1_RS3           = 0.0,
+  parameter real PEAK1_GAMMA0        = 0.0,
+  parameter real PEAK1_GAMMA1        = 0.0,
+  parameter real PEAK1_GAMMA2        = 0.0,
+  parameter real PEAK1_GAMMA3        = 0.0,
+  parameter real PEAK2_CC            = 0.0,
+  parameter real PEAK2_CP0           = 0.0,
+  parameter real PEAK2_CP1           = 0.0,
+  parameter real PEAK2_CP2           = 0.0,
+  parameter real PEAK2_CP3           = 0.0,
+  parameter real PEAK2_GP0           = 0.0,
+  parameter real PEAK2_GP1           = 0.0,
+  parameter real PEAK2_GP2           = 0.0,
+  parameter real PEAK2_GP3           = 0.0,
+  parameter real PEAK2_RS0           = 0.0,
+  parameter real PEAK2_RS1           = 0.0,
+  parameter real PEAK2_RS2           = 0.0,
+  parameter real PEAK2_RS3           = 0.0,
+  parameter real PEAK2_GAMMA0        = 0.0,
+  parameter real PEAK2_GAMMA1        = 0.0,
+  parameter real PEAK2_GAMMA2        = 0.0,
+  parameter real PEAK2_GAMMA3        = 0.0,
 
   // noise and compression
   parameter real STAGE1_NOISE_FACTOR = 0.0,
   parameter real STAGE2_NOISE_FACTOR = 0.0,
   parameter real BUFFER_NOISE_FACTOR = 0.0,
-  parameter real STAGE1_VSAT       = 0.0,
-  parameter real STAGE2_VSAT       = 0.0,
-  parameter real BUFFER_VSAT       = 0.0,
+  parameter real STAGE1_VSAT         = 0.0,
+  parameter real STAGE2_VSAT         = 0.0,
+  parameter real BUFFER_VSAT         = 0.0,
 
   // power states and settling
-  parameter real PDOWN_CURRENT     = 0.0,
-  parameter real BIAS_CURRENT      = 0.0,
-  parameter real ACTIVE_CURRENT    = 0.0,
-  parameter real TAU_BIAS          = 0.0,
-  parameter real TAU_CORE          = 0.0
+  parameter real PDOWN_CURRENT       = 0.0,
+  parameter real BIAS_CURRENT        = 0.0,
+  parameter real ACTIVE_CURRENT      = 0.0,
+  parameter real TAU_BIAS            = 0.0,
+  parameter real TAU_CORE            = 0.0
 ) (
   input  logic       en,
   input  logic       clk,
@@ -138,26 +150,32 @@ module gonpeak_model #(
   // ---------------------------------------------------------------- //
   // tanks                                                            //
   // ---------------------------------------------------------------- //
-  function automatic real quadratic(input real c0, input real c1, input real c2, input int code);
-    return c0 + c1 * code + c2 * code * code;
+  function automatic real cubic(input real c0, input real c1, input real c2, input real c3, input int code);
+    return c0 + code * (c1 + code * (c2 + code * c3));
   endfunction
 
   // coupling capacitor in series with gp || cp || (rs + j w l)
   function automatic complex_t inductor(input real omega, input real cc, input real cp,
-                                        input real gp, input real rs, input real l);
+                                        input real gp, input real rs, input real gamma);
     complex_t port;
-    port = add(gc(gp, cp, omega), inv(cplx(rs, omega * l)));
+    port = add(gc(gp, cp, omega), inv(cplx(rs, omega / gamma)));
     return inv(add(inv(cplx(0.0, omega * cc)), inv(port)));
   endfunction
 
   function automatic complex_t peak1(input int code, input real omega);
-    return inductor(omega, PEAK1_CC, PEAK1_CP, quadratic(PEAK1_GP0, PEAK1_GP1, PEAK1_GP2, code),
-                    quadratic(PEAK1_RS0, PEAK1_RS1, PEAK1_RS2, code), quadratic(PEAK1_L0, PEAK1_L1, PEAK1_L2, code));
+    return inductor(omega, PEAK1_CC,
+                    cubic(PEAK1_CP0, PEAK1_CP1, PEAK1_CP2, PEAK1_CP3, code),
+                    cubic(PEAK1_GP0, PEAK1_GP1, PEAK1_GP2, PEAK1_GP3, code),
+                    cubic(PEAK1_RS0, PEAK1_RS1, PEAK1_RS2, PEAK1_RS3, code),
+                    cubic(PEAK1_GAMMA0, PEAK1_GAMMA1, PEAK1_GAMMA2, PEAK1_GAMMA3, code));
   endfunction
 
   function automatic complex_t peak2(input int code, input real omega);
-    return inductor(omega, PEAK2_CC, PEAK2_CP, quadratic(PEAK2_GP0, PEAK2_GP1, PEAK2_GP2, code),
-                    quadratic(PEAK2_RS0, PEAK2_RS1, PEAK2_RS2, code), quadratic(PEAK2_L0, PEAK2_L1, PEAK2_L2, code));
+    return inductor(omega, PEAK2_CC,
+                    cubic(PEAK2_CP0, PEAK2_CP1, PEAK2_CP2, PEAK2_CP3, code),
+                    cubic(PEAK2_GP0, PEAK2_GP1, PEAK2_GP2, PEAK2_GP3, code),
+                    cubic(PEAK2_RS0, PEAK2_RS1, PEAK2_RS2, PEAK2_RS3, code),
+                    cubic(PEAK2_GAMMA0, PEAK2_GAMMA1, PEAK2_GAMMA2, PEAK2_GAMMA3, code));
   endfunction
 
   // ---------------------------------------------------------------- //
@@ -238,19 +256,23 @@ module gonpeak_model #(
     return stage3 / (mag(gain(code, freq, 3)) * drive);
   endfunction
 
-  // available input power at 1 dB compression, bisected in log drive
+  // available power of a differential EMF behind two port resistors
+  function automatic real available_dbm(input real drive);
+    return 10.0 * $log10(drive * drive / (8.0 * 2.0 * PORT_OHMS) / 1e-3);
+  endfunction
+
+  // input power at 1 dB compression, bisected in log drive between 1 uV and 10 V
   function automatic real p1db_dbm(input int code, input real freq);
-    real low, high, middle, drive;
+    real low, high, middle;
     low  = $ln(1e-6);
     high = $ln(10.0);
-    if (compression(code, freq, $exp(high)) > ONE_DB) return 10.0 * $log10(100.0 / (8.0 * 2.0 * PORT_OHMS) / 1e-3);
+    if (compression(code, freq, $exp(high)) > ONE_DB) return available_dbm($exp(high));
     for (int step = 0; step < 60; step++) begin
       middle = (low + high) / 2.0;
       if (compression(code, freq, $exp(middle)) > ONE_DB) low = middle;
       else                                                high = middle;
     end
-    drive = $exp((low + high) / 2.0);
-    return 10.0 * $log10(drive * drive / (8.0 * 2.0 * PORT_OHMS) / 1e-3);
+    return available_dbm($exp((low + high) / 2.0));
   endfunction
 
   // ---------------------------------------------------------------- //
@@ -293,7 +315,7 @@ module gonpeak_model #(
   // ---------------------------------------------------------------- //
   initial begin
     if (PORT_OHMS <= 0.0 || STAGE1_G21 == 0.0 || STAGE2_G21 == 0.0 || BUFFER_G21 == 0.0
-        || PEAK1_CC <= 0.0 || PEAK2_CC <= 0.0 || PEAK1_L0 <= 0.0 || PEAK2_L0 <= 0.0
+        || PEAK1_CC <= 0.0 || PEAK2_CC <= 0.0 || PEAK1_GAMMA0 <= 0.0 || PEAK2_GAMMA0 <= 0.0
         || STAGE1_NOISE_FACTOR < 1.0 || STAGE1_VSAT <= 0.0 || STAGE2_VSAT <= 0.0 || BUFFER_VSAT <= 0.0
         || ACTIVE_CURRENT <= 0.0 || TAU_BIAS <= 0.0 || TAU_CORE <= 0.0)
       $fatal(1, "gonpeak_model: a fitted parameter is missing");

@@ -1,0 +1,103 @@
+// ---------------------------------------------------------------- //
+// tb_gonpeak_model.sv  known answers for the real-number model    //
+// ---------------------------------------------------------------- //
+
+`timescale 1ns/1ps
+
+module tb_gonpeak_model;
+
+  localparam real     PERIOD     = 31.25;
+  localparam real     RESONANCE  = 5.032921210e9;   // 1 nH with 1 pF
+  localparam real     TAU_CORE   = 10e-9;
+
+  // Stage 1 is a 40 mS transconductor on a 250 ohm parallel RLC at code 0, whose 1/L doubles
+  // every code step of 3. Stage 2 drives a plain 100 ohm with 20 mS, and the buffer has a
+  // gain of exactly 1 into its port. The input is matched, so Sdd21 = 2 x 0.5 x 10 x 2 x 1.
+  logic       en, clk = 1'b0;
+  logic [3:0] trim = 4'd8;
+  logic       ready;
+  real        idd, envelope;
+
+  int      failures = 0;
+  realtime core_rise, settled;
+
+  gonpeak_model #(
+    .PORT_OHMS           (50.0),
+    .STAGE1_G11          (0.02),
+    .STAGE1_G21          (0.04),
+    .STAGE2_G21          (0.02),
+    .BUFFER_G21          (-0.05),
+    .BUFFER_G22          (0.03),
+    .PEAK1_CC            (1.0),
+    .PEAK1_CP0           (1e-12),
+    .PEAK1_GP0           (0.004),
+    .PEAK1_GAMMA0        (1e9),
+    .PEAK1_GAMMA1        (1e9),
+    .PEAK2_CC            (1.0),
+    .PEAK2_RS0           (100.0),
+    .PEAK2_GAMMA0        (1e30),
+    .STAGE1_NOISE_FACTOR (2.0),
+    .STAGE2_NOISE_FACTOR (5.0),
+    .BUFFER_NOISE_FACTOR (11.0),
+    .STAGE1_VSAT         (1e3),
+    .STAGE2_VSAT         (0.1),
+    .BUFFER_VSAT         (1e3),
+    .PDOWN_CURRENT       (1e-6),
+    .BIAS_CURRENT        (1e-4),
+    .ACTIVE_CURRENT      (2e-2),
+    .TAU_BIAS            (1e-12),
+    .TAU_CORE            (TAU_CORE)
+  ) dut (
+    .en       (en),
+    .clk      (clk),
+    .trim     (trim),
+    .ready    (ready),
+    .idd      (idd),
+    .envelope (envelope)
+  );
+
+  always #(PERIOD / 2) clk = ~clk;
+  always @(posedge dut.core_en) core_rise = $realtime;
+
+  task automatic check_near(input real measured, input real expected, input real tolerance, input string message);
+    if (!(measured > expected - tolerance && measured < expected + tolerance)) begin
+      failures++;
+      $display("FAIL: %s is %g, not %g", message, measured, expected);
+    end
+  endtask
+
+  initial begin
+    en = 1'b0;
+
+    // gain
+    check_near(dut.sdd21_db(0, RESONANCE), 26.0206, 1e-3, "Sdd21 at resonance");
+    check_near(dut.sdd21_db(3, 2.0 * RESONANCE), 26.0206, 1e-3, "Sdd21 at code 3, twice the resonance");
+    check_near(dut.sdd21_db(0, 2.0 * RESONANCE), 4.5092, 1e-3, "Sdd21 at code 0, twice the resonance");
+    check_near(dut.sdd21_db(15, 2.0 * RESONANCE), dut.sdd21_db(15, 2.0 * RESONANCE), 1e-9, "Sdd21 repeatable");
+
+    // noise figure, 2 + 4 / 5^2 + 10 / 10^2
+    check_near(dut.noise_figure_db(0, RESONANCE), 3.5411, 1e-3, "noise figure");
+
+    // compression in stage 2 alone, tanh at 0.7127 of its saturation
+    check_near(dut.p1db_dbm(0, RESONANCE), -41.9728, 0.01, "input P1dB");
+
+    // power states and wake-up
+    #1 check_near(idd, 1e-6, 1e-12, "power-down current");
+    @(negedge clk) en = 1'b1;
+    wait (dut.bias_en);
+    #1 check_near(idd, 1e-4, 1e-12, "bias current");
+    wait (envelope >= 10.0 ** (-1.0 / 20.0));
+    settled = $realtime;
+    check_near(idd, 2e-2, 1e-12, "active current");
+    check_near(settled - core_rise, 22.19, 1.01, "core_en to within 1 dB");
+    wait (ready);
+    en = 1'b0;
+    #2 check_near(idd, 1e-6, 1e-12, "current after power-down");
+    check_near(envelope, 0.0, 1e-12, "envelope after power-down");
+
+    $display("failures = %0d", failures);
+    if (failures > 0) $fatal(1, "model testbench failed");
+    $finish;
+  end
+
+endmodule

@@ -23,12 +23,48 @@ microamp power-down.
              bias_gen (constant gm, start-up, headers, clamps) --> vbp vb vbg vbn ib_dac pd
 ```
 
-Each block is one hand-written SPICE subcircuit under `spice/`, and the sequencer is
-`rtl/gonpeak_sequencer.sv`.
+Each block is one hand-written SPICE subcircuit under `spice/`. The sequencer is
+`rtl/gonpeak_sequencer.sv`, and `rtl/gonpeak_model.sv` is a real-number model of the macro
+whose parameters are fitted to block simulations at each corner.
 
 ## 2 Results
 
-RESULTS
+The table below gives each row of the specification from one `signoff run
+signoff/gonpeak.toml` in CI (`.ci/run` on a clean clone, 12 minutes on 8 cores). Every
+figure comes from the schematic with estimated wire loads; no layout is extracted yet. The
+worst corner is the one where the row is furthest from its limit.
+
+| Row | Limit | typ | Worst | At | Status |
+|-----|-------|-----|-------|----|--------|
+| Sdd21, 3.1 to 4.8 GHz, trimmed code (dB)        | at least 12  | 12.63 | 7.41  | slow_hot     | pending |
+| Ripple after trim (dB)                          | at most 2    | 1.32  | 4.13  | slow_cold    | pending |
+| Ripple at the reset code, before trim (dB)      | reported     | 1.19  | 9.36  | fast_cold    | stretch |
+| Sdd21, trimmed code, typ only (dB)              | at least 15  | 12.63 |       |              | stretch, missed |
+| Noise figure at 4.8 GHz (dB)                    | at most 6    | 5.33  | 6.94  | slow_hot     | pending |
+| Sdd11, 3.1 to 4.8 GHz (dB)                      | at most -7   | -7.79 | -5.80 | slow_hot     | pending |
+| Sdd21 over 8 mismatch samples (dB)              | at least 12  | 12.63 | 10.34 | typ sample 4 | pending |
+| Ripple over 8 mismatch samples (dB)             | at most 2    | 1.32  | 1.43  | typ sample 7 | met |
+| Mixed-mode Rollett K, 0.1 to 20 GHz             | at least 1   | 93    | 54    | fast_cold    | met |
+| Kick decay, late to early peak                  | at most 0.1  | 0.0024 | 0.0024 | typ       | met |
+| Bias start-up (ns)                              | at most 100  | 10.9  | 64.1  | slow_hot     | met |
+| Whole-circuit tone gain, typ only (dB)          | at least 12  | 13.70 |       |              | met |
+| Whole-circuit tone gain (dB)                    | at least 12  | 13.70 | 9.51  | slow_hot     | pending |
+| Wake-up (ns)                                    | at most 500  | 274.5 | 336.2 | slow_cold    | met |
+| Power-down current, fast_hot (uA)               | at most 2    |       | 1.60  | fast_hot     | met |
+| Active power, typ (mW)                          | at most 37   | 34.6  |       |              | met |
+| Model against transistors, 4 GHz, 16 codes (dB) | at most 1    | 0.04  | 0.07  | fast_hot     | met |
+| Input 1 dB compression, from the model (dBm)    | at least -22 | -17.7 | -11.9 | fast_hot     | stretch, met |
+| Sequencer bench failures                        | 0            | 0     |       |              | met |
+| Routed sequencer violations                     | 0            | 0     |       |              | met |
+| Sequencer setup and hold slack (ns)             | at least 0   | 1.63, 0.10 |  |              | met |
+
+The transient tone gain is taken against half the source's open-circuit voltage, as Sdd21 is.
+The RF benches use ngspice's own `.sp` analysis with the kit's models for the 4-port, and
+scikit-rf with a mixed-mode transform for Sdd21, Sdd11 and Rollett K. `doc/sparams_typ.png`
+and `doc/wake_typ.png`, drawn by `make plots`, show the typical curves, and
+`doc/oppoint.txt`, written by `make oppoint`, holds the operating-point tables.
+`signoff/pending` lists every row not yet met with its reason, and `doc/design_notes.rst` the
+design failures met so far.
 
 ## 3 Ports
 
@@ -61,8 +97,9 @@ The tests, which run the pytest suite, print `signoff/pending` and run `signoff 
     make deps check
 
 `.ci/run` installs what is missing and runs `make check`. Other targets: `make oppoint` prints
-the operating-point tables (doc/oppoint.txt), `make sequencer-test` runs the sequencer's Icarus
-bench, and `make plots` redraws the PNG plots in doc/ from the last `make main`.
+the operating-point tables (doc/oppoint.txt), `make sequencer-test` and `make model-test` run
+the Icarus benches of the sequencer and the model, `make flow` routes the sequencer, and
+`make plots` redraws the PNG plots in doc/ from the last `make main`.
 
 ## 5 Repository
 
@@ -71,7 +108,8 @@ bench, and `make plots` redraws the PNG plots in doc/ from the last `make main`.
 | spice/    | one block a file and the top, gonpeak.sp |
 | benches/  | ngspice decks and command benches (sparams, stability, startup, wake, pdown, oppoint) |
 | measure/  | the measurement package: mixed-mode conversion, trim code pick, band, noise, kick, wake |
-| rtl/, tb/ | the sequencer and its Icarus bench |
+| rtl/, tb/ | the sequencer, the real-number model and their Icarus benches |
+| flow/     | the sequencer through the kit's OpenROAD flow (`make flow`) |
 | signoff/  | the sign-off configuration, the locked limits and the pending list |
-| tests/    | pytest suite, test inputs (cases/) and planted faults (faults/) |
+| tests/    | pytest suite, test inputs (cases/) and planted faults (faults/), each a patch that `signoff run` applies to a copy |
 | doc/      | design review, design notes, operating-point tables and plots |
