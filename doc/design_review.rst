@@ -109,8 +109,8 @@ and the pytest suite under tests/.
      - CI was undercounted at 30 minutes.
      - minor
      - wake is 0.85 us long, and faults aim at short benches.
-     - The time of the CI run, recorded in the README (12 minutes on 8 cores for the run
-       before the model bench and two faults were added).
+     - The time of the CI run, recorded in the README (14 minutes on 8 cores, 89 CPU
+       minutes, schematic only).
    * - R13
      - A code picked at each corner's own supply and temperature hides a tilt that drifts with
        temperature.

@@ -30,8 +30,9 @@ whose parameters are fitted to block simulations at each corner.
 ## 2 Results
 
 The table below gives each row of the specification from one `signoff run
-signoff/gonpeak.toml` in CI (`.ci/run` on a clean clone, 12 minutes on 8 cores). Every
-figure comes from the schematic with estimated wire loads; no layout is extracted yet. The
+signoff/gonpeak.toml` in CI (`.ci/run` on a clean clone, 14 minutes on 8 cores). Every
+figure comes from the schematic with estimated wire loads, and the last two model rows from
+the real-number model fitted at each corner; no layout is extracted yet. The
 worst corner is the one where the row is furthest from its limit.
 
 | Row | Limit | typ | Worst | At | Status |
@@ -53,7 +54,7 @@ worst corner is the one where the row is furthest from its limit.
 | Power-down current, fast_hot (uA)               | at most 2    |       | 1.60  | fast_hot     | met |
 | Active power, typ (mW)                          | at most 37   | 34.6  |       |              | met |
 | Model against transistors, 4 GHz, 16 codes (dB) | at most 1    | 0.04  | 0.07  | fast_hot     | met |
-| Input 1 dB compression, from the model (dBm)    | at least -22 | -17.7 | -11.9 | fast_hot     | stretch, met |
+| Input 1 dB compression, from the model (dBm)    | at least -22 | -17.7 | -18.1 | slow_cold    | stretch, met |
 | Sequencer bench failures                        | 0            | 0     |       |              | met |
 | Routed sequencer violations                     | 0            | 0     |       |              | met |
 | Sequencer setup and hold slack (ns)             | at least 0   | 1.63, 0.10 |  |              | met |
