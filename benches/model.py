@@ -133,9 +133,8 @@ def differential(path, first, second):
 
 
 def two_port(path):
-    freq, vectors = ngspice.read_wrdata(path, rfdeck.S_VECTORS)
-    s = np.array([[vectors[f"S_{row}_{column}"] for column in range(1, 5)] for row in range(1, 5)]).transpose(2, 0, 1)
-    return freq, mixedmode.mixed_mode(mixedmode.network_from_sp(freq, s))["dd"]
+    freq, modes = rfdeck.read_modes(path)
+    return freq, modes["dd"]
 
 
 def fit_blocks(folder, header_path, netlist, inductors):

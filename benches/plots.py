@@ -8,10 +8,9 @@ from pathlib import Path
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
-import numpy as np
 
 import rfdeck
-from measure import band, mixedmode, ngspice, trim
+from measure import band, ngspice, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 SPARAMS = ROOT / "build/signoff/gonpeak.sim.sparams+wake/spec/sparams/typ"
@@ -21,9 +20,8 @@ NOTE = "schematic, typ; drawn by benches/plots.py from make main"
 
 
 def sdd(code):
-    freq, vectors = ngspice.read_wrdata(SPARAMS / f"pick_{code}.txt", rfdeck.S_VECTORS)
-    s = np.array([[vectors[f"S_{row}_{column}"] for column in range(1, 5)] for row in range(1, 5)]).transpose(2, 0, 1)
-    return freq, mixedmode.mixed_mode(mixedmode.network_from_sp(freq, s))["dd"]
+    freq, modes = rfdeck.read_modes(SPARAMS / f"pick_{code}.txt")
+    return freq, modes["dd"]
 
 
 def sparams_plot():

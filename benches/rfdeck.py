@@ -8,6 +8,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
+from measure import mixedmode, ngspice
+
 ROOT = Path(__file__).resolve().parent.parent
 RESET_CODE = 8
 
@@ -137,3 +141,10 @@ def run(folder, name, text):
 
 
 S_VECTORS = [f"S_{row}_{column}" for row in range(1, 5) for column in range(1, 5)]
+
+
+def read_modes(path):
+    """Frequencies and mixed-mode blocks (dd, dc, cd, cc) of a wrdata file of S_VECTORS."""
+    freq, vectors = ngspice.read_wrdata(path, S_VECTORS)
+    s = np.array([[vectors[f"S_{row}_{column}"] for column in range(1, 5)] for row in range(1, 5)]).transpose(2, 0, 1)
+    return freq, mixedmode.mixed_mode(mixedmode.network_from_sp(freq, s))

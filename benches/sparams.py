@@ -2,10 +2,8 @@
 # sparams.py  trim pick, band S-parameters and noise figure        #
 # ---------------------------------------------------------------- #
 
-import numpy as np
-
 import rfdeck
-from measure import band, mixedmode, ngspice, noise, trim
+from measure import band, ngspice, noise, trim
 
 CODES = range(16)
 BAND = "sp lin 18 3.1e9 4.8e9"
@@ -21,9 +19,8 @@ def sweep_codes(folder, header, netlist, name, codes):
     rfdeck.run(folder, name, deck)
     result = {}
     for code in codes:
-        freq, vectors = ngspice.read_wrdata(folder / f"{name}_{code}.txt", rfdeck.S_VECTORS)
-        s = np.array([[vectors[f"S_{row}_{column}"] for column in range(1, 5)] for row in range(1, 5)]).transpose(2, 0, 1)
-        result[code] = (freq, mixedmode.mixed_mode(mixedmode.network_from_sp(freq, s))["dd"])
+        freq, modes = rfdeck.read_modes(folder / f"{name}_{code}.txt")
+        result[code] = (freq, modes["dd"])
     return result
 
 

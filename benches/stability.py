@@ -19,9 +19,7 @@ def rollett(folder, header_path, netlist):
     rfdeck.run(folder, "rollett", deck)
     least = []
     for code in CODES:
-        freq, vectors = ngspice.read_wrdata(folder / f"k_{code}.txt", rfdeck.S_VECTORS)
-        s = np.array([[vectors[f"S_{row}_{column}"] for column in range(1, 5)] for row in range(1, 5)]).transpose(2, 0, 1)
-        modes = mixedmode.mixed_mode(mixedmode.network_from_sp(freq, s))
+        _, modes = rfdeck.read_modes(folder / f"k_{code}.txt")
         least.append(min(float(np.min(mixedmode.rollett_k(modes[mode]))) for mode in ("dd", "cc")))
     return min(least)
 
