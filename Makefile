@@ -47,6 +47,19 @@ model-test: build/rtl/tb_gonpeak_model.vvp
 flow:
 	flow/run.sh
 
+# ---------------------------------------------------------------- core layout
+# The script reads its sizes from spice/ on every run, so it always runs.
+KLAYOUT      ?= klayout
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: layout layout-plot
+
+layout:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/lna_core.py
+
+layout-plot: layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/plot.py
+
 # ---------------------------------------------------------------- main job
 # The typical-corner S-parameters and the wake-up of the whole macro.
 main: rtl
@@ -58,7 +71,8 @@ check: test pending signoff
 test: sequencer-test model-test
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
+	$(SIGNOFF) run signoff/lna_core.toml -j $(JOBS)
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
 pending:
@@ -66,11 +80,46 @@ pending:
 	@cat signoff/pending
 
 # ---------------------------------------------------------------- design tables
+# The tables go to build/ first, so a failed run fails the target and leaves doc/oppoint.txt
+# as it was; a pipe into tee would hide the exit status.
 oppoint:
-	PYTHONPATH=. $(PYTHON) benches/oppoint.py | tee doc/oppoint.txt
+	mkdir -p build
+	PYTHONPATH=.:benches $(PYTHON) benches/oppoint.py > build/oppoint.txt
+	cp build/oppoint.txt doc/oppoint.txt
+	cat doc/oppoint.txt
 
 plots:
 	PYTHONPATH=.:benches $(PYTHON) benches/plots.py
+
+# ---------------------------------------------------------------- runs outside CI
+# Kick decay over mismatch at codes 0 and 15, and the short benches at the crossings of the
+# specification's ranges. Each keeps to three processes and writes its result under doc/.
+SAMPLES          ?= 100
+CROSSINGS        ?= cross_slow_cold cross_fast_hot_low cross_slow_bcs cross_fast_wcs
+CROSSING_BENCHES ?= startup pdown sparams wake
+
+.PHONY: kick-montecarlo crossings
+
+kick-montecarlo:
+	KICK_SAMPLES=$(SAMPLES) KICK_REPORT=$(CURDIR)/doc/kick_montecarlo.txt \
+	  $(SIGNOFF) sim benches/kick_montecarlo.toml kick_montecarlo --corner typ -j 1 --out build/signoff/kick_montecarlo
+
+# A missed row makes signoff sim exit non-zero, so every crossing runs before the target fails.
+crossings:
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+	  /usr/bin/time -o build/crossings/$$corner.time -f '%U %S %e' \
+	    $(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 3 \
+	    --out build/signoff/crossings/$$corner > build/crossings/$$corner.log 2>&1; \
+	  echo $$? > build/crossings/$$corner.status; \
+	  cat build/crossings/$$corner.log; \
+	done
+	$(PYTHON) benches/crossings_report.py doc/crossings.txt "$(CROSSING_BENCHES)" $(CROSSINGS)
+	@for corner in $(CROSSINGS); do \
+	  test "$$(cat build/crossings/$$corner.status)" = 0 || \
+	    { echo "error: signoff sim at $$corner missed a row or failed to run; see doc/crossings.txt"; exit 1; }; \
+	done
 
 clean:
 	rm -rf build

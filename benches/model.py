@@ -2,6 +2,7 @@
 # model.py  fit the real-number model and check it at 4 GHz        #
 # ---------------------------------------------------------------- #
 
+import pathlib
 import re
 import subprocess
 import sys
@@ -73,12 +74,26 @@ def inductor_parameters(netlist_text):
     return inductors[first], inductors[second]
 
 
+BLOCKS = ("lna_input_stage", "active_inductor", "lna_gain_stage")
+
+
+def missing_blocks(netlist_text):
+    """Schematic files of the core's blocks that the netlist lacks.
+
+    An extracted lna_core is flat, so the block fits take those blocks from spice/, while the
+    macro itself is simulated from the netlist.
+    """
+    return [rfdeck.ROOT / "spice" / f"{block}.sp" for block in BLOCKS
+            if not re.search(rf"(?im)^\.subckt\s+{block}\b", netlist_text)]
+
+
 def prelude(header_path, netlist, title):
     supplies = "\n".join(f"vsupply_{name:<7}vdd_{name:<7}0 {{vdd}}" for name in SUPPLIES)
+    blocks = "".join(f'.include "{path}"\n' for path in missing_blocks(pathlib.Path(netlist).read_text()))
     return f"""* {title}
 .include "{header_path}"
 .include "{netlist}"
-.include "{rfdeck.ROOT}/benches/rf_fixture.sp"
+{blocks}.include "{rfdeck.ROOT}/benches/rf_fixture.sp"
 
 .param code={rfdeck.RESET_CODE} bias_on=1 core_on=1
 
@@ -381,7 +396,7 @@ def main():
 
     try:
         # block fits
-        inductors = inductor_parameters(netlist.read_text())
+        inductors = inductor_parameters((rfdeck.ROOT / "spice" / "lna_core.sp").read_text())
         blocks = fit_blocks(folder, header_path, netlist, inductors)
         peaks = fit_inductors(folder, header_path, netlist, inductors)
         taus = fit_bias_lines(folder, header_path, netlist)

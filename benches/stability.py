@@ -9,6 +9,7 @@ from measure import kick, mixedmode, ngspice
 
 CODES = range(16)
 KICK_AT = 0.5e-9
+KICK_OUTPUTS = ("loads", "mixer")
 
 
 def rollett(folder, header_path, netlist):
@@ -24,24 +25,30 @@ def rollett(folder, header_path, netlist):
     return min(least)
 
 
-def kicked(folder, header_path, netlist, outputs):
-    """Worst late-to-early peak ratio of the differential and common-mode outputs, every code."""
+def kick_deck(header_path, netlist, outputs, codes):
+    """The kicked transient at each code, written to kick_{outputs}_{code}.txt."""
     # A 100 ps, 50 uA current pulse into stage-1 outp alone; trap with 2 ps steps, because gear
     # damps a lossless ring into a pass.
     loop = "\n".join(f"alterparam code={code}\nreset\ntran 2p {KICK_AT + 20e-9:g} 0 2p\n"
-                     f"wrdata kick_{outputs}_{code}.txt v(outp) v(outn)" for code in CODES)
-    deck = (f"* kicked transient\n{rfdeck.macro(header_path, netlist, 'quiet', outputs)}\n"
+                     f"wrdata kick_{outputs}_{code}.txt v(outp) v(outn)" for code in codes)
+    return (f"* kicked transient\n{rfdeck.macro(header_path, netlist, 'quiet', outputs)}\n"
             f"ikick 0 xdut.xcore.mid_p pulse(0 50u {KICK_AT:g} 1p 1p 100p 1)\n"
             ".options method=trap\n"
             f".control\nset wr_singlescale\nset wr_vecnames\n{loop}\n.endc\n.end\n")
-    rfdeck.run(folder, f"kick_{outputs}", deck)
-    worst = 0.0
-    for code in CODES:
-        time, vectors = ngspice.read_wrdata(folder / f"kick_{outputs}_{code}.txt", ["v(outp)", "v(outn)"])
-        differential = vectors["v(outp)"] - vectors["v(outn)"]
-        common = (vectors["v(outp)"] + vectors["v(outn)"]) / 2
-        worst = max(worst, kick.kick_decay(time, differential, KICK_AT), kick.kick_decay(time, common, KICK_AT))
-    return worst
+
+
+def kick_ratio(folder, outputs, code):
+    """Late-to-early peak ratio of one kick record, the worse of differential and common mode."""
+    time, vectors = ngspice.read_wrdata(folder / f"kick_{outputs}_{code}.txt", ["v(outp)", "v(outn)"])
+    differential = vectors["v(outp)"] - vectors["v(outn)"]
+    common = (vectors["v(outp)"] + vectors["v(outn)"]) / 2
+    return max(kick.kick_decay(time, differential, KICK_AT), kick.kick_decay(time, common, KICK_AT))
+
+
+def kicked(folder, header_path, netlist, outputs):
+    """Worst late-to-early peak ratio of the differential and common-mode outputs, every code."""
+    rfdeck.run(folder, f"kick_{outputs}", kick_deck(header_path, netlist, outputs, CODES))
+    return max(kick_ratio(folder, outputs, code) for code in CODES)
 
 
 def main():
@@ -49,7 +56,7 @@ def main():
     header_path = folder / "corner.header.spice"
     header_path.write_text(header)
     print(f"k_min = {rollett(folder, header_path, netlist):.4f}")
-    print(f"kick_decay = {max(kicked(folder, header_path, netlist, 'loads'), kicked(folder, header_path, netlist, 'mixer')):.5f}")
+    print(f"kick_decay = {max(kicked(folder, header_path, netlist, outputs) for outputs in KICK_OUTPUTS):.5f}")
 
 
 if __name__ == "__main__":

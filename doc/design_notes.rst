@@ -42,7 +42,7 @@ active inductors back in charge of the response.
 headroom table asks for 100 mV above it. X sits near 0.9 to 1.0 V because the port rests at 0.42 to
 0.49 V and the follower's VGS, with body effect, is about 0.46 to 0.53 V. The inductor still
 peaks, because the PMOS acts as a pull-up whose conductance follows vtune, but its loss at X is
-larger than planned. This stays open in signoff/pending.
+larger than planned. The common-gate cell of section 4.1 removed this fault.
 
 With the first inductor sizes, a run of the operating point at all five corners (the ``make
 oppoint`` deck with the five corners of the limits file, code 8) showed the cost. The tune current is 10 uA at slow_cold,
@@ -131,7 +131,7 @@ fails, with start-up it ends at 26 uA.
 
 The tune DAC's replica PMOS is diode-connected, not held at the tune source's own VSD as the
 headroom table asks. Because the tune source is in triode (section 1.4) a replica in
-saturation does not copy its operating point. This stays open in signoff/pending.
+saturation does not copy its operating point. Section 4.4 gives the fix.
 
 3 Benches
 =========
@@ -151,3 +151,121 @@ The wake bench first took the tone gain against the voltage at the input pins. W
 -7.6 dB the pins carry more than half the source voltage, so the figure read 10.7 dB where
 Sdd21 at 4 GHz is about 13 dB. The gain is now taken against half the source's open-circuit
 voltage, as Sdd21 is, which gave 12.92 dB at typ.
+
+4 Revision after the first build
+================================
+
+The figures in this section come from two kinds of run. Runs named ``signoff sim`` are the
+project's own benches on the schematic. Runs called scratch sweeps are AC and noise runs of the
+whole macro outside the repository, with the sparams bench's method (code picked at 1.2 V and
+27 C over all 16 codes, then measured at the corner) and 20 fF of wire load on every stage
+node, so they read about 0.3 to 0.8 dB lower in gain than ``signoff sim``.
+
+4.1 Common-gate gyrator cell
+----------------------------
+
+The common-drain cell kept X at two VGS above ground, so the tune PMOS ran in triode at
+1.08 V (section 1.4). The cell now uses the common-gate and common-source form of the
+Malek and Saini paper (Section V). The tune PMOS feeds X, a common-gate NMOS runs from X to
+the port with its gate on vcg, and a common-source NMOS with its gate on X sinks the port. X
+sits one VGS above ground, so the tune PMOS keeps 0.3 to 0.5 V of VSD at 1.08 V. vcg comes
+from a half-cell replica (a tune-source copy into an rppd and a diode at the common-source
+density), so the port follows the common-source threshold.
+
+The common-gate device runs at L = 0.26 um. At L = 0.13 um its drain conductance at X was the
+main loss of the cell, seen at the port as a series resistance (Q near 2 at 4.8 GHz in a
+scratch sweep of the cell alone).
+
+4.2 Cross pair off the tail
+---------------------------
+
+The plan asked for a PMOS cross pair on a tail source. At slow_cold and 1.08 V that stack
+needs the port (0.24 V), the cross pair's VSG (0.65 V) and the tail's VSD above its 0.25 V
+saturation voltage, so the tail kept -63 mV in a scratch sweep of the cell. Each cross PMOS
+now has its source on vdd and its gate AC-coupled from the opposite port through cap_cmim,
+biased from vtune through a 16 kohm rppd. Each is then a copy of the tune source, its
+current flows on through the common-source device, and its VSD is about 0.8 V.
+
+An NMOS cross pair on the X nodes was tried as well. It cancelled the loss at X but left the
+common-gate device's gm across the port, so the cell's port conductance stayed near 4 mS at
+4.8 GHz and it was dropped.
+
+4.3 Stage-1 load
+----------------
+
+At slow_hot the stage-1 PMOS load kept 37 mV of saturation margin and the vbp copy ran in
+triode (vbp at 0.15 V), so the stage current fell to 3.25 mA. The load was widened to
+162 um and the vbp diode to 1.5 um, which lowers their VSG by about 0.15 V. The copy was
+raised to 2.5 units, and the buffer sinks were cut by a fifth, to keep the typical power at
+35 mW (``signoff sim signoff/gonpeak.toml wake --corner typ``, 35.13 mW).
+
+4.4 Tune DAC replica at the tune source's VSD
+---------------------------------------------
+
+The replica PMOS now drains into a diode-connected copy of the common-source device, so it
+sits at the same VSD as the tune sources at X. Its current is mirrored back onto the top of
+the string, which ib sinks, so the loop holds the replica current to ib. The string step was
+cut from 14 mV to 5.5 mV a code, because with saturated tune sources the old step moved the
+tune current four times over the codes. The tree's switches were widened to 4 um, because
+the 1 um NMOS switches settled vtune with a time constant near 90 ns at slow_cold.
+
+4.5 Reference over temperature
+------------------------------
+
+With an rppd-only resistor the constant-gm reference gave a tune current of 0.68 times its
+27 C value at -40 C, and the stage-2 inductance rose by a fifth. At slow_cold the band then
+fell by 3 dB towards 4.8 GHz and no code could level it (scratch sweep, ripple 2.8 to 3.0 dB).
+A quarter of the core resistor is now rsil, whose positive temperature coefficient flattens
+the reference. A half share fixed slow_cold (ripple 1.80 dB) but cost 0.4 dB of gain at
+slow_hot and gave 2.42 dB of ripple at fast_cold, so a quarter was kept.
+
+4.6 Reference against supply
+----------------------------
+
+The constant-gm reference gives 20.7, 22.5 and 24.1 uA at 1.08, 1.2 and 1.32 V (ss, 27 C,
+scratch operating points), and the tune current and the inductors' gm follow it, so the
+stage-2 inductance at code 8 moves by up to a third between the supply ends. Core devices at
+L = 2 um (NMOS and PMOS, with every copy) cut the spread to 20.6, 21.8 and 22.8 uA, and at
+L = 4 um to 20.4, 21.2 and 22.0 uA. Neither moved the sparams figures by more than 0.2 dB, so
+the core keeps its first lengths. A cascoded core needs the right branch's resistor drop, two
+saturated NMOS and the PMOS diode within 1.08 V at slow_cold, which leaves no margin, and it
+was not built. The inductance tracking of the plan stays open in signoff/pending.
+
+4.7 Attempts on the slow-corner rows
+------------------------------------
+
+The rows below were still short at the slow corners after sections 4.1 to 4.6. Each attempt
+was a scratch sweep at all five corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 44 38
+
+   * - Row
+     - Attempt
+     - Result
+   * - Sdd11
+     - Cross-coupled cap_cmim from each stage-1 output to the opposite gate, 38 and 63 fF,
+       to neutralise Cgd
+     - Worse, -3.7 to -4.0 dB at the slow corners. The real part of the input rose once the
+       Miller capacitance was gone.
+   * - Sdd11
+     - Feedback rppd cut from 6.4 um to 5 um and 4 um long
+     - -7.0 and -8.2 dB at slow_hot, but noise figure 7.3 and 7.8 dB and 1.1 to 1.6 dB less
+       gain.
+   * - Sdd11, noise figure
+     - Stage-1 current raised by 15 %, buffer cut by 15 %
+     - Noise figure 0.12 dB lower, Sdd11 unchanged at slow_hot, 0.2 dB less gain.
+   * - Ripple at slow_cold
+     - Stronger stage-1 inductor (coupling 30 and 40 um, 2 to 3 times the current)
+     - Ripple unchanged (2.96 and 3.12 dB), Sdd11 and noise figure worse.
+   * - Sdd21 at slow_hot
+     - Stage-2 device widened from 54.5 to 76 um
+     - 0.2 dB more gain at slow_hot, Sdd11 0.3 dB worse.
+   * - Ripple at slow_cold, Sdd21 at slow_hot
+     - rsil share of the core resistor 0, one quarter and one half (section 4.5)
+     - No share meets both rows.
+
+The noise figure at slow_hot is set by the stage-1 device and its PMOS load, which carry equal
+shares of the excess noise (a .noise breakdown at slow_hot gives 0.96 and 1.04 of F - 1 = 3.7).
+At 1.08 V the load cannot run at a lower gm without leaving saturation.

@@ -41,9 +41,9 @@ and the pytest suite under tests/.
      - blocker
      - The gyrator runs in weak inversion behind its coupling capacitor, and every stack must
        keep 100 mV at slow_cold, 1.08 V. The DAC replica runs at the tune source's VSD.
-     - ``make oppoint`` at typ and slow_cold, 1.08 V. Still open: the tune PMOS is in triode
-       at both (doc/oppoint.txt), and the DAC replica is diode-connected. Both
-       stand in signoff/pending.
+     - ``make oppoint`` at all five corners and typ at 1.08 V. The tune PMOS is saturated in
+       the common-gate cell, and the DAC replica sits at its VSD. Margins still short of the
+       table stand in signoff/pending (row headroom).
    * - R4
      - The buffer's gate bias would exceed vdd at slow_cold with its output at 0.45 V.
      - major
@@ -94,10 +94,10 @@ and the pytest suite under tests/.
      - Every current of the active inductor is a ratio of the tune current, and the
        cancellation ratio stays at or below 0.8 at codes 0 and 15, fast_cold and slow_cold,
        with 3 sigma mismatch on the cross pair.
-     - ``make oppoint`` prints the ratio at codes 0, 8 and 15 at typ and slow_cold (1.08 V)
-       and fast_cold (1.32 V); stability at every corner. Not covered yet: 3 sigma mismatch on
-       the cross pair, and the 100-sample kick at codes 0 and 15 under mismatch. Both stand in
-       signoff/pending.
+     - ``make oppoint`` prints the ratio at codes 0, 8 and 15 at all five corners and typ at
+       1.08 V, and with 3 sigma offsets on the cross pair at codes 0 and 15, fast_cold and
+       slow_cold; stability at every corner; ``make kick-montecarlo`` runs the kick at codes
+       0 and 15 over 100 mismatch samples (doc/kick_montecarlo.txt).
    * - R11
      - Inputs DC-coupled behind a board capacitor, and a slow vtune, make wake-up about
        1.17 us.
@@ -162,3 +162,111 @@ with what was run to show it.
      - major
      - The tune source is a PMOS on vtune alone, with no resistor beside it.
      - pdown at every corner (``idd_ua`` at fast_hot, 1.32 V, 85 C).
+
+3 Review of the revision after the first build
+==============================================
+
+The revised plan was reviewed by one reader who had only the specification and the plan. Its
+findings R14 to R18 were fixed in the plan before any resizing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R14
+     - The common-gate cell's port window, the threshold less both overdrives, is about
+       -20 mV at fast_hot with a fixed gate line.
+     - major
+     - vcg comes from a replica half-cell at the tune current. The DC table covers every
+       corner, 100 mV at slow_cold and 50 mV elsewhere.
+     - ``make oppoint`` margins of every inductor device at codes 0, 8 and 15. The
+       common-gate devices still miss at fast_hot at code 15 (signoff/pending, headroom).
+   * - R15
+     - An AC-coupled NMOS cross pair on the port starves the common-source device.
+     - blocker
+     - A PMOS cross pair whose current flows on through the common-source device. It runs
+       from vdd with AC-coupled gates biased from vtune, not on a tail (finding T0 below).
+     - ``make oppoint`` currents and margins with the cross pair in place.
+   * - R16
+     - A fully coupled stage-1 inductor adds about 0.4 to F.
+     - major
+     - The stage-1 cell stays small (Q near 1), with a 2 um cross pair.
+     - sparams ``nf_db`` at every corner; ``make oppoint`` prints the cell's share of F at
+       4.8 GHz from .noise.
+   * - R17
+     - A flat tune current moves the tank with temperature.
+     - major
+     - The check is the inductance at code 8 within 5 % of its 1.2 V, 27 C value.
+     - ``make oppoint`` prints the inductance at every corner. It misses at the supply ends
+       (finding T1), and stands in signoff/pending.
+   * - R18
+     - 0.66 pF of input capacitance gives only -7 dB of Sdd11 at 4.8 GHz.
+     - major
+     - Budget 0.50 pF at typ and 0.59 pF at the worst corner.
+     - sparams ``sdd11_max_db`` at every corner; ``make oppoint`` input capacitance.
+
+4 Review of the built revision
+==============================
+
+The built revision departs from the plan in the cross pair (T0), the DAC replica loop and the
+rsil share of the bias resistor (doc/design_notes.rst, section 4). A second reader, who had
+only the specification, the plan and a description of these changes, worked the cases below
+on the schematic with decks of its own. Its figures come from those decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T0
+     - A DC-coupled PMOS cross pair on a tail needs port, VSG and tail VSD above 1.08 V at
+       slow_cold (tail margin -63 mV).
+     - blocker for the plan's pair
+     - Cross devices from vdd with AC-coupled gates biased from vtune. The reader found at
+       least 0.35 V of margin on them everywhere.
+     - ``make oppoint`` cross-pair margins.
+   * - T1
+     - ib moves from 23.8 to 26.5 uA between 1.08 and 1.32 V, so the stage-2 inductance at
+       code 8 moves -16 to +36 % over supply and temperature against its 1.2 V, 27 C value.
+     - blocker for R17
+     - A supply-independent ib and code step. Not built: a cascoded core does not fit at
+       1.08 V, and L = 2 um core devices cut the supply term only from 7.5 % to 5 %.
+     - ``make oppoint`` inductance table; signoff/pending row inductance_tracking.
+   * - T2
+     - At slow_cold the stage-2 cell self-resonates at 4.74 GHz at code 0, inside the band.
+     - major
+     - Raise the code-0 tune current. Not built, because the slow corners pick codes 11 and
+       12 and a higher code-0 current pushes the fast corners' picks below code 0.
+     - ``make oppoint`` phase table; signoff/pending row inductor_phase.
+   * - T3
+     - vcg follows the code through the replica current, so the common-gate device keeps 0 mV
+       at fast_hot, code 15, and the common-source device 80 mV at slow_cold, code 0.
+     - major
+     - Feed the replica's resistor from a code-independent copy of ib. Not built, because it
+       needs a new port on the drawn core.
+     - ``make oppoint`` margins; signoff/pending row headroom.
+   * - T4
+     - Stage-1 gm spreads -23 to +23 % over the corners against the 10 % target, and its
+       current is 6.2 mA a side at typ.
+     - major
+     - None built. The spread follows the constant-gm reference and the rppd corners.
+     - ``make oppoint`` stage-1 table; signoff/pending row stage1_gm_input_cap.
+   * - T5
+     - The DAC's 1 um switches settle vtune with about 90 ns at slow_cold, 5.4 mV off at ready.
+     - major
+     - Switches widened to 4 um.
+     - wake at every corner (wake_ns, tone gain at ready).
+   * - T6
+     - A quarter of rsil leaves the inductance 6.3 % high at 85 C at tt.
+     - minor
+     - None. A smaller share gives back the slow_cold ripple (design notes, section 4.5).
+     - ``make oppoint`` inductance table.

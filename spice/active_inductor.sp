@@ -2,46 +2,45 @@
 * active_inductor.sp  Q-enhanced gyrator-C active inductor         *
 * ---------------------------------------------------------------- *
 
-* The two stages take different sizes and finger counts, so the cell carries them as
-* parameters; the defaults are the stage-2 inductor.
+* Common-gate and common-source gyrator, seen at port as L = C_X / (gm_cg gm_cs) with the
+* common-gate gm as its loss. X sits at one common-source VGS, so the tune PMOS keeps its
+* saturation margin at 1.08 V.
 .subckt active_inductor p n vtune pd vdd vss
-+ wtune=30u ltune=0.2u ntune=15 wgyr=32u lgyr=0.2u ngyr=16 wfol=64u lfol=0.2u nfol=32
-+ wsink=11u nsink=6 wcross=45u ncross=22 wcouple=32u
++ wcouple=40u wtune=8u ntune=4 wcg=24u lcg=0.26u ncg=6 wcs=16u ncs=8
++ wcross=20u ncross=10 wcc=16u wrep=2u nrep=1 wrepcs=1.25u lrepr=10u
 
 * coupling to the stage node
 xcouple_p   p port_p cap_cmim w={wcouple} l={wcouple}
 xcouple_n   n port_n cap_cmim w={wcouple} l={wcouple}
 
 * tune sources
-xtune_p     x_p vtune vdd vdd sg13_lv_pmos w={wtune} l={ltune} ng={ntune}
-xtune_n     x_n vtune vdd vdd sg13_lv_pmos w={wtune} l={ltune} ng={ntune}
+xtune_p     x_p vtune vdd vdd sg13_lv_pmos w={wtune} l=0.2u ng={ntune}
+xtune_n     x_n vtune vdd vdd sg13_lv_pmos w={wtune} l=0.2u ng={ntune}
 
 * gyrator
-xgyrator_p  x_p port_p vss vss sg13_lv_nmos w={wgyr} l={lgyr} ng={ngyr}
-xgyrator_n  x_n port_n vss vss sg13_lv_nmos w={wgyr} l={lgyr} ng={ngyr}
-xfollow_p   vdd x_p port_p vss sg13_lv_nmos w={wfol} l={lfol} ng={nfol}  $ sets L with the gyrator, C_X / (gm_g gm_f)
-xfollow_n   vdd x_n port_n vss sg13_lv_nmos w={wfol} l={lfol} ng={nfol}
-
-* port sinks, biased from the port common mode
-* Sinks and cross pair share the gyrator's gate voltage, so every current is a ratio of the tune current.
-xsink_p     port_p common vss vss sg13_lv_nmos w={wsink} l={lgyr} ng={nsink}
-xsink_n     port_n common vss vss sg13_lv_nmos w={wsink} l={lgyr} ng={nsink}
-xsense_p    port_p common vss rppd w=0.5u l=20u                         $ about 10 kohm, the differential signal cancels at common
-xsense_n    port_n common vss rppd w=0.5u l=20u
-xfilter     common vss cap_cmim w=10u l=10u
+xcg_p       x_p vcg port_p vss sg13_lv_nmos w={wcg} l={lcg} ng={ncg}     $ long L for low drain conductance at X
+xcg_n       x_n vcg port_n vss sg13_lv_nmos w={wcg} l={lcg} ng={ncg}
+xcs_p       port_p x_p vss vss sg13_lv_nmos w={wcs} l=0.13u ng={ncs}
+xcs_n       port_n x_n vss vss sg13_lv_nmos w={wcs} l=0.13u ng={ncs}
 
 * negative resistance
-xcross_p    port_p port_n vss vss sg13_lv_nmos w={wcross} l={lgyr} ng={ncross}
-xcross_n    port_n port_p vss vss sg13_lv_nmos w={wcross} l={lgyr} ng={ncross}
+* The cross pair's gates are AC-coupled and biased from vtune, so each cross device is a copy
+* of the tune source. A DC-coupled pair on a tail does not fit above the port at 1.08 V.
+xcross_p    port_p gate_p vdd vdd sg13_lv_pmos w={wcross} l=0.2u ng={ncross}
+xcross_n    port_n gate_n vdd vdd sg13_lv_pmos w={wcross} l=0.2u ng={ncross}
+xcc_p       port_n gate_p cap_cmim w={wcc} l={wcc}
+xcc_n       port_p gate_n cap_cmim w={wcc} l={wcc}
+xcb_p       vtune gate_p vss rppd w=0.5u l=30u                            $ about 16 kohm
+xcb_n       vtune gate_n vss rppd w=0.5u l=30u
+
+* common-gate bias, a half-cell replica at the tune current
+xrep_tune   vcg vtune vdd vdd sg13_lv_pmos w={wrep} l=0.2u ng={nrep}
+xrep_r      vcg rep_x vss rppd w=0.5u l={lrepr}
+xrep_cs     rep_x rep_x vss vss sg13_lv_nmos w={wrepcs} l=0.13u ng=1
+xrep_cap    vcg vss cap_cmim w=18u l=18u
 
 * power-down clamps
 xclamp_p    x_p pd vss vss sg13_lv_nmos w=1u l=0.13u
 xclamp_n    x_n pd vss vss sg13_lv_nmos w=1u l=0.13u
-
-* wire loads
-xwire_xp    x_p vss cparasitic c=5f
-xwire_xn    x_n vss cparasitic c=5f
-xwire_pp    port_p vss cparasitic c=15f
-xwire_pn    port_n vss cparasitic c=15f
 
 .ends active_inductor

@@ -25,7 +25,10 @@ xcore_p_left   nmos_gate pmos_gate core_supply vdd sg13_lv_pmos w=16u l=1u ng=4 
 xcore_p_right  pmos_gate pmos_gate core_supply vdd sg13_lv_pmos w=16u l=1u ng=4
 xcore_n_left   nmos_gate nmos_gate vss         vss sg13_lv_nmos w=2u l=0.5u ng=1   $ unit of every NMOS copy
 xcore_n_right  pmos_gate nmos_gate degeneration vss sg13_lv_nmos w=8u l=0.5u ng=4  $ K = 4
-xcore_r        degeneration vss vss rppd w=1u l=16u                                $ sets 25 uA at typ
+* The core resistor is three quarters rppd and one quarter rsil. The rsil share flattens the
+* reference over temperature, so the tune current holds the inductors' gm at -40 C.
+xcore_r        degeneration mid_r vss rppd w=1u l=12u
+xcore_rsil     mid_r vss vss rsil w=0.5u l=75u                                   $ sets 25 uA at typ
 
 * core clamps
 xclamp_pgate   pmos_gate bias_en core_supply vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
@@ -52,7 +55,7 @@ xvb_cap        vb       vss       cap_cmim w=26u l=26u                          
 
 xvbn_copy      vbn_feed pmos_gate core_supply vdd sg13_lv_pmos w=16u l=1u ng=4
 xvbn_switch    vbn      core_off  vbn_feed    vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xvbn_diode     vbn      vbn       vss         vss sg13_lv_nmos w=0.64u l=0.3u ng=1   $ 39 uA/um, the buffer sink density
+xvbn_diode     vbn      vbn       vss         vss sg13_lv_nmos w=1.02u l=0.3u ng=1   $ 25 uA/um, the buffer sink density
 xvbn_clamp     vbn      core_off  vss         vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xvbn_cap       vbn      vss       cap_cmim w=26u l=26u                              $ 1 pF
 
@@ -74,9 +77,9 @@ xvbg_cap       vbg      vss       cap_cmim w=26u l=26u                          
 * ---------------------------------------------------------------- *
 * vbp and ib_dac, fed by NMOS copies                               *
 * ---------------------------------------------------------------- *
-xvbp_copy      vbp_sink nmos_gate vss         vss sg13_lv_nmos w=4u l=0.5u ng=2   $ 2 units, 50 uA
+xvbp_copy      vbp_sink nmos_gate vss         vss sg13_lv_nmos w=5u l=0.5u ng=2   $ 2.5 units, 62 uA
 xvbp_switch    vbp      core_en   vbp_sink    vss sg13_lv_nmos w=2u l=0.13u ng=1
-xvbp_diode     vbp      vbp       vdd         vdd sg13_lv_pmos w=0.75u l=0.2u ng=1   $ 66 uA/um, the stage-1 load density
+xvbp_diode     vbp      vbp       vdd         vdd sg13_lv_pmos w=1.5u l=0.2u ng=1    $ 41 uA/um, the stage-1 load density
 xvbp_clamp     vbp      core_en   vdd         vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xvbp_cap       vdd      vbp       cap_cmim w=36u l=36u                              $ 2 pF to vdd, tau near 5 ns
 

@@ -15,13 +15,8 @@ xcs_p     outp gate_p vss vss sg13_lv_nmos w=54.5u l=0.13u ng=21 $ 3.8 mA at hig
 xcs_n     outn gate_n vss vss sg13_lv_nmos w=54.5u l=0.13u ng=21
 
 * drain loads
-xload_p   vdd outp vss rppd w=4u l=2.4u                          $ about 185 ohm, drain near 0.53 V at typ
-xload_n   vdd outn vss rppd w=4u l=2.4u
+xload_p   vdd outp vss rppd w=4u l=2.6u                          $ about 200 ohm, drain near 0.5 V at typ
+xload_n   vdd outn vss rppd w=4u l=2.6u
 
-* wire loads
-xwire_gp  gate_p vss cparasitic c=20f
-xwire_gn  gate_n vss cparasitic c=20f
-xwire_op  outp vss cparasitic c=20f
-xwire_on  outn vss cparasitic c=20f
 
 .ends lna_gain_stage

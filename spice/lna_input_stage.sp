@@ -9,7 +9,7 @@ xcin_p    inp gate_p cap_cmim w=40u l=40u                        $ 2.4 pF, 17 oh
 xcin_n    inn gate_n cap_cmim w=40u l=40u
 
 * common source
-xcs_p     outp gate_p vss vss sg13_lv_nmos w=136u l=0.13u ng=19  $ 4.4 mA; wider for noise, the match holds to 4.8 GHz
+xcs_p     outp gate_p vss vss sg13_lv_nmos w=136u l=0.13u ng=19  $ 5 mA; wider for noise, the match holds to 4.8 GHz
 xcs_n     outn gate_n vss vss sg13_lv_nmos w=136u l=0.13u ng=19
 
 * feedback, sets Rin and the gate bias
@@ -17,13 +17,8 @@ xfb_p     outp gate_p vss rppd w=4u l=6.4u                       $ about 420 ohm
 xfb_n     outn gate_n vss rppd w=4u l=6.4u
 
 * current-source loads from vbp
-xload_p   outp vbp vdd vdd sg13_lv_pmos w=81u l=0.2u ng=24       $ high current density keeps the drain capacitance low
-xload_n   outn vbp vdd vdd sg13_lv_pmos w=81u l=0.2u ng=24
+xload_p   outp vbp vdd vdd sg13_lv_pmos w=162u l=0.2u ng=48      $ low density keeps saturation at 1.08 V and 85 C
+xload_n   outn vbp vdd vdd sg13_lv_pmos w=162u l=0.2u ng=48
 
-* wire loads
-xwire_gp  gate_p vss cparasitic c=20f
-xwire_gn  gate_n vss cparasitic c=20f
-xwire_op  outp vss cparasitic c=20f
-xwire_on  outn vss cparasitic c=20f
 
 .ends lna_input_stage

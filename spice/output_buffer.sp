@@ -13,12 +13,12 @@ xbias_p   vbg gate_p vss rppd w=0.5u l=9u                        $ about 5 kohm,
 xbias_n   vbg gate_n vss rppd w=0.5u l=9u
 
 * followers from vbg
-xfollow_p vdd gate_p outp vss sg13_lv_nmos w=160u l=0.13u ng=31  $ 4.7 mA at lower density for gm, output near 0.27 V
+xfollow_p vdd gate_p outp vss sg13_lv_nmos w=160u l=0.13u ng=31  $ 3.8 mA at lower density for gm, output near 0.3 V
 xfollow_n vdd gate_n outn vss sg13_lv_nmos w=160u l=0.13u ng=31
 
 * sinks from vbn
-xsink_p   outp vbn vss vss sg13_lv_nmos w=104u l=0.3u ng=20
-xsink_n   outn vbn vss vss sg13_lv_nmos w=104u l=0.3u ng=20
+xsink_p   outp vbn vss vss sg13_lv_nmos w=128u l=0.3u ng=24
+xsink_n   outn vbn vss vss sg13_lv_nmos w=128u l=0.3u ng=24
 
 * wire loads
 xwire_gp  gate_p vss cparasitic c=20f

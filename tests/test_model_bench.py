@@ -39,3 +39,21 @@ def test_extracted_core_fails():
 def test_missing_core_fails():
     with pytest.raises(MeasureError, match="no lna_core"):
         model.inductor_parameters("* empty\n.subckt other a b\n.ends other\n")
+
+
+def test_flat_core_takes_blocks_from_spice():
+    flat = (CASES / "model_core_flat.spice").read_text()
+    names = [path.name for path in model.missing_blocks(flat)]
+    assert names == ["lna_input_stage.sp", "active_inductor.sp", "lna_gain_stage.sp"]
+
+
+def test_hierarchical_core_needs_no_blocks():
+    text = (CASES / "model_core.spice").read_text()
+    text += "\n.subckt lna_input_stage a b\n.ends\n.subckt active_inductor a b\n.ends\n.subckt lna_gain_stage a b\n.ends\n"
+    assert model.missing_blocks(text) == []
+
+
+def test_schematic_core_has_two_inductors():
+    first, second = model.inductor_parameters((ROOT / "spice" / "lna_core.sp").read_text())
+    assert "wcouple=20u" in first
+    assert "wcouple=40u" in second

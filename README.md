@@ -4,8 +4,8 @@ gonpeak is an inductorless 3.1 to 4.8 GHz differential receive LNA hard macro in
 built from sg13_lv MOS at 1.2 V, for a microcontroller with UWB secure ranging. Two
 pseudo-differential common-source stages carry the gain, and each stage is peaked by a
 Q-enhanced active inductor in place of a spiral: a differential pair of two-transistor
-gyrator-C cells with a cross-coupled pair across them, tuned by Vtune on the gate of its PMOS
-tune source. A 4-bit rppd string DAC sets Vtune, and a production test picks the code that
+gyrator-C cells (common gate and common source) with a cross-coupled PMOS pair across them,
+tuned by Vtune on the gate of its PMOS tune source. A 4-bit rppd string DAC sets Vtune, and a production test picks the code that
 levels the band edges. A constant-gm bias and a 32 MHz sequencer wake the macro from a
 microamp power-down.
 
@@ -99,14 +99,18 @@ The tests, which run the pytest suite, print `signoff/pending` and run `signoff 
 
 `.ci/run` installs what is missing and runs `make check`. Other targets: `make oppoint` prints
 the operating-point tables (doc/oppoint.txt), `make sequencer-test` and `make model-test` run
-the Icarus benches of the sequencer and the model, `make flow` routes the sequencer, and
-`make plots` redraws the PNG plots in doc/ from the last `make main`.
+the Icarus benches of the sequencer and the model, `make flow` routes the sequencer, `make
+layout` draws lna_core into build/layout/, and `make plots` redraws the PNG plots in doc/ from
+the last `make main`. Two longer runs stay outside CI and write their records under doc/:
+`make kick-montecarlo` (the kick at codes 0 and 15 over 100 mismatch samples) and `make
+crossings` (the short benches at crossings of the specification's ranges).
 
 ## 5 Repository
 
 | Folder    | Content |
 |-----------|---------|
 | spice/    | one block a file and the top, gonpeak.sp |
+| layout/   | the klayout.db script that draws lna_core (`make layout`) and its plot |
 | benches/  | ngspice decks and command benches (sparams, stability, startup, wake, pdown, oppoint) |
 | measure/  | the measurement package: mixed-mode conversion, trim code pick, band, noise, kick, wake |
 | rtl/, tb/ | the sequencer, the real-number model and their Icarus benches |
