@@ -47,7 +47,7 @@ def report(samples, seeds, ratios, cpu_s):
         f"with the kit's mismatch sections and seeds {seeds[0]} to {seeds[-1]}, {samples} samples, at codes",
         f"{CODES[0]} and {CODES[1]}. Each figure is the late-to-early peak ratio, the worse of differential and",
         "common mode and of the 50 ohm loads and the mixer alone. The schematic is simulated, with",
-        f"estimated wire loads. Written by make kick-montecarlo SAMPLES={samples}.",
+        f"the stage nodes carry no wire loads. Written by make kick-montecarlo SAMPLES={samples}.",
         "",
         "2 Results",
         "",

@@ -266,6 +266,27 @@ was a scratch sweep at all five corners.
      - rsil share of the core resistor 0, one quarter and one half (section 4.5)
      - No share meets both rows.
 
+4.8 Drawn core
+--------------
+
+The first drawing of lna_core put 30 to 36 fF of wiring on each X node and 50 to 90 fF on the
+ports, mid and the input gates, and the macro fell from 16.03 dB of Sdd21 on the schematic to
+10.91 dB with the extracted core (``signoff sim`` sparams at typ). A second floorplan places
+each inductor's tune, common-gate and common-source devices on one short channel, keeps the
+RF channels between the device bands and the supplies at the outer edges. It brought the X
+nodes to 11 fF, the ports to 31 and 58 fF and mid to 59 fF, and the macro to 13.03 dB at typ.
+With every wiring capacitor of the extracted netlist deleted the macro gained only about
+2.6 dB, so the rest of the loss against the schematic comes from the finger-level extraction
+of the devices themselves.
+
+The extracted tanks sit lower, so the tester picked code 15 at typ and every slow corner ran
+out of range. The DAC replica was narrowed from 2.6 to 1.6 um and the string step raised from
+5.5 to 8 mV, which brings the picks to code 6 at typ, 10 and 11 at the slow corners and 2 at
+the fast ones. A stage-2 load raised by 15 % gained only 0.1 dB at slow_hot on the drawn core
+and was not kept. The extracted figures at the picked code (scratch sweep with the extracted
+netlist, which gives the same 13.03 dB at typ as ``signoff sim``) are 10.9 dB at slow_cold and
+9.1 dB at slow_hot, so the slow corners stay short of the 12 dB row.
+
 The noise figure at slow_hot is set by the stage-1 device and its PMOS load, which carry equal
 shares of the excess noise (a .noise breakdown at slow_hot gives 0.96 and 1.04 of F - 1 = 3.7).
 At 1.08 V the load cannot run at a lower gm without leaving saturation.
