@@ -51,8 +51,8 @@ def main():
                      f"{corner.get('res', 'typ'):<5}{corner.get('cap', 'typ'):<5}")
     lines += [
         "",
-        f"Each crossing runs the benches {', '.join(benches.split())} once on the schematic, with",
-        "estimated wire loads. make crossings runs, for each crossing,",
+        f"Each crossing runs the benches {', '.join(benches.split())} once, on the netlists that",
+        "signoff/gonpeak.toml names at the time. make crossings runs, for each crossing,",
         "",
         f"    signoff sim benches/crossings.toml {benches} --corner CROSSING --samples 0 -j 3",
         "",

@@ -3,7 +3,8 @@ gonpeak design notes
 =====================
 
 Each design failure met on the way is kept here with its cause and its fix. Figures name the
-run that made them and come from the schematic with estimated wire loads unless stated.
+run that made them. In sections 1 to 3, written before the core was drawn, they come from the
+schematic with estimated wire loads unless stated.
 
 1 Signal path
 =============

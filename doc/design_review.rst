@@ -109,8 +109,8 @@ and the pytest suite under tests/.
      - CI was undercounted at 30 minutes.
      - minor
      - wake is 0.85 us long, and faults aim at short benches.
-     - The time of the CI run, recorded in the README (14 minutes on 8 cores, 89 CPU
-       minutes, schematic only).
+     - The time of the CI run, recorded in the README (31 minutes on 8 cores, 186 CPU
+       minutes, with lna_core extracted).
    * - R13
      - A code picked at each corner's own supply and temperature hides a tilt that drifts with
        temperature.
@@ -244,9 +244,10 @@ on the schematic with decks of its own. Its figures come from those decks.
    * - T2
      - At slow_cold the stage-2 cell self-resonates at 4.74 GHz at code 0, inside the band.
      - major
-     - Raise the code-0 tune current. Not built, because the slow corners pick codes 11 and
-       12 and a higher code-0 current pushes the fast corners' picks below code 0.
-     - ``make oppoint`` phase table; signoff/pending row inductor_phase.
+     - Raise the code-0 tune current. The DAC was later re-centred for the drawn core (replica
+       1.6 um, 8 mV a code), which raised it.
+     - ``make oppoint`` phase table, which now shows no capacitive point at code 0. The stage-1
+       cell at code 15 at the fast corners stands in signoff/pending (row inductor_phase).
    * - T3
      - vcg follows the code through the replica current, so the common-gate device keeps 0 mV
        at fast_hot, code 15, and the common-source device 80 mV at slow_cold, code 0.

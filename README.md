@@ -30,40 +30,50 @@ whose parameters are fitted to block simulations at each corner.
 ## 2 Results
 
 The table below gives each row of the specification from one `signoff run
-signoff/gonpeak.toml` in CI (`.ci/run` on a clean clone, 14 minutes on 8 cores). Every
-figure comes from the schematic with estimated wire loads, and the last two model rows from
-the real-number model fitted at each corner; no layout is extracted yet. The
-worst corner is the one where the row is furthest from its limit.
+signoff/gonpeak.toml` on a clean clone (`.ci/run`, 31 minutes and 186 CPU minutes on 8
+cores). lna_core is simulated from its extracted layout (capacitance only). The output
+buffer, bias_gen, tune_dac and the logic cells are simulated from their schematics, so every
+RF row is a mixed figure of the drawn core and the schematic rest. The model rows come from
+the real-number model fitted at each corner. The worst corner is the one where the row is
+furthest from its limit.
 
 | Row | Limit | typ | Worst | At | Status |
 |-----|-------|-----|-------|----|--------|
-| Sdd21, 3.1 to 4.8 GHz, trimmed code (dB)        | at least 12  | 12.63 | 7.41  | slow_hot     | pending |
-| Ripple after trim (dB)                          | at most 2    | 1.32  | 4.13  | slow_cold    | pending |
-| Ripple at the reset code, before trim (dB)      | reported     | 1.19  | 9.36  | fast_cold    | stretch |
-| Sdd21, trimmed code, typ only (dB)              | at least 15  | 12.63 |       |              | stretch, missed |
-| Noise figure at 4.8 GHz (dB)                    | at most 6    | 5.33  | 6.94  | slow_hot     | pending |
-| Sdd11, 3.1 to 4.8 GHz (dB)                      | at most -7   | -7.79 | -5.80 | slow_hot     | pending |
-| Sdd21 over 8 mismatch samples (dB)              | at least 12  | 12.63 | 10.34 | typ sample 4 | pending |
-| Ripple over 8 mismatch samples (dB)             | at most 2    | 1.32  | 1.43  | typ sample 7 | met |
-| Mixed-mode Rollett K, 0.1 to 20 GHz             | at least 1   | 93    | 54    | fast_cold    | met |
-| Kick decay, late to early peak                  | at most 0.1  | 0.0024 | 0.0024 | typ       | met |
-| Bias start-up (ns)                              | at most 100  | 10.9  | 64.1  | slow_hot     | met |
-| Whole-circuit tone gain, typ only (dB)          | at least 12  | 13.70 |       |              | met |
-| Whole-circuit tone gain (dB)                    | at least 12  | 13.70 | 9.51  | slow_hot     | pending |
-| Wake-up (ns)                                    | at most 500  | 274.5 | 336.2 | slow_cold    | met |
-| Power-down current, fast_hot (uA)               | at most 2    |       | 1.60  | fast_hot     | met |
-| Active power, typ (mW)                          | at most 37   | 34.6  |       |              | met |
-| Model against transistors, 4 GHz, 16 codes (dB) | at most 1    | 0.04  | 0.07  | fast_hot     | met |
-| Input 1 dB compression, from the model (dBm)    | at least -22 | -17.7 | -18.1 | slow_cold    | stretch, met |
+| Sdd21, 3.1 to 4.8 GHz, trimmed code (dB)        | at least 12  | 13.03 | 9.10  | slow_hot     | pending |
+| Ripple after trim (dB)                          | at most 2    | 1.44  | 2.61  | slow_cold    | pending |
+| Ripple at the reset code, before trim (dB)      | reported     | 2.16  | 7.39  | fast_cold    | stretch |
+| Sdd21, trimmed code, typ only (dB)              | at least 15  | 13.03 |       |              | stretch, missed |
+| Noise figure at 4.8 GHz (dB)                    | at most 6    | 5.48  | 7.37  | slow_hot     | pending |
+| Sdd11, 3.1 to 4.8 GHz (dB)                      | at most -7   | -7.22 | -5.48 | slow_hot     | pending |
+| Sdd21 over 8 mismatch samples (dB)              | at least 12  | 13.03 | 12.51 | typ sample 2 | met |
+| Ripple over 8 mismatch samples (dB)             | at most 2    | 1.44  | 1.71  | typ sample 8 | met |
+| Mixed-mode Rollett K, 0.1 to 20 GHz             | at least 1   | 70    | 51    | fast_cold    | met |
+| Kick decay, late to early peak                  | at most 0.1  | 0.0035 | 0.0036 | slow_cold | met |
+| Bias start-up (ns)                              | at most 100  | 17.3  | 64.1  | slow_cold    | met |
+| Whole-circuit tone gain, typ only (dB)          | at least 12  | 13.98 |       |              | met |
+| Whole-circuit tone gain (dB)                    | at least 12  | 13.98 | 10.81 | slow_hot     | pending |
+| Wake-up (ns)                                    | at most 500  | 270   | 380.7 | slow_cold    | met |
+| Power-down current, fast_hot (uA)               | at most 2    |       | 1.43  | fast_hot     | met |
+| Active power, typ (mW)                          | at most 37   | 35.58 |       |              | met |
+| Model against transistors, 4 GHz, 16 codes (dB) | at most 1    | 3.03  | 5.59  | fast_cold    | pending |
+| Input 1 dB compression, from the model (dBm)    | at least -22 | -15.6 | -21.9 | slow_cold    | stretch, met |
 | Sequencer bench failures                        | 0            | 0     |       |              | met |
 | Routed sequencer violations                     | 0            | 0     |       |              | met |
 | Sequencer setup and hold slack (ns)             | at least 0   | 1.63, 0.10 |  |              | met |
+
+On the schematic alone (`signoff run` before the layout key was added) the same macro gave
+16.03 dB of Sdd21 at typ and 12.65 dB at slow_hot, and met every Sdd21 row. The drawn core
+costs about 3 dB (doc/design_notes.rst, section 4.8). `signoff run signoff/lna_core.toml`
+signs the core off on its own: zero DRC errors, an LVS match, 67,507 um2, and its gain row
+met at typ, slow_cold and fast_hot. The planted fault trim_bits_reversed stands in
+signoff/pending, because the model row it aims at already fails on the drawn core.
 
 The transient tone gain is taken against half the source's open-circuit voltage, as Sdd21 is.
 The RF benches use ngspice's own `.sp` analysis with the kit's models for the 4-port, and
 scikit-rf with a mixed-mode transform for Sdd21, Sdd11 and Rollett K. `doc/sparams_typ.png`
 and `doc/wake_typ.png`, drawn by `make plots`, show the typical curves, and
-`doc/oppoint.txt`, written by `make oppoint`, holds the operating-point tables.
+`doc/oppoint.txt`, written by `make oppoint`, holds the operating-point tables of the
+schematic, and `doc/lna_core_layout.png` shows the drawn core.
 `signoff/pending` lists every row not yet met with its reason, and `doc/design_notes.rst` the
 design failures met so far.
 
