@@ -109,7 +109,7 @@ and the pytest suite under tests/.
      - CI was undercounted at 30 minutes.
      - minor
      - wake is 0.85 us long, and faults aim at short benches.
-     - The time of the CI run, recorded in the README (31 minutes on 8 cores, 186 CPU
+     - The time of the CI run, recorded in the README (28 minutes on 8 cores, 177 CPU
        minutes, with lna_core extracted).
    * - R13
      - A code picked at each corner's own supply and temperature hides a tilt that drifts with

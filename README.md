@@ -30,7 +30,7 @@ whose parameters are fitted to block simulations at each corner.
 ## 2 Results
 
 The table below gives each row of the specification from one `signoff run
-signoff/gonpeak.toml` on a clean clone (`.ci/run`, 31 minutes and 186 CPU minutes on 8
+signoff/gonpeak.toml` on a clean clone (`.ci/run`, 28 minutes and 177 CPU minutes on 8
 cores). lna_core is simulated from its extracted layout (capacitance only). The output
 buffer, bias_gen, tune_dac and the logic cells are simulated from their schematics, so every
 RF row is a mixed figure of the drawn core and the schematic rest. The model rows come from
