@@ -120,17 +120,26 @@ touchstone: plot-curves
 	PYTHONPATH=.:benches $(PYTHON) benches/touchstone.py
 
 # ---------------------------------------------------------------- runs outside CI
-# Kick decay over mismatch at codes 0 and 15, and the short benches at the crossings of the
-# specification's ranges. Each keeps to three processes and writes its result under doc/.
+# Kick decay over mismatch at codes 0 and 15, the kick at two steps, and the short benches
+# at the crossings of the specification's ranges. Each keeps to three processes and writes
+# its result under doc/.
 SAMPLES          ?= 100
 CROSSINGS        ?= cross_slow_cold cross_fast_hot_low cross_slow_bcs cross_fast_wcs
 CROSSING_BENCHES ?= startup pdown sparams wake
 
-.PHONY: kick-montecarlo crossings
+.PHONY: kick-montecarlo kick-step crossings
 
 kick-montecarlo:
 	KICK_SAMPLES=$(SAMPLES) KICK_REPORT=$(CURDIR)/doc/kick_montecarlo.txt \
 	  $(SIGNOFF) sim benches/kick_montecarlo.toml kick_montecarlo --corner typ -j 1 --out build/signoff/kick_montecarlo
+
+# The stability bench's kick at 2 ps and at its own step, codes 0 and 15, at every corner.
+KICK_CORNERS ?= typ slow_cold slow_hot fast_cold fast_hot
+
+kick-step:
+	$(SIGNOFF) sim benches/kick_step.toml kick_step --corner $(shell echo $(KICK_CORNERS) | tr ' ' ',') \
+	  --samples 0 -j 3 --out build/signoff/kick_step
+	PYTHONPATH=.:benches $(PYTHON) benches/kick_step_report.py doc/kick_step.txt $(KICK_CORNERS)
 
 # A missed row makes signoff sim exit non-zero, so every crossing runs before the target fails.
 crossings:

@@ -43,7 +43,7 @@ def report(samples, seeds, ratios, cpu_s):
         "1 Method",
         "",
         "The stability bench's kicked transient (a 100 ps, 50 uA current pulse into stage-1 outp,",
-        "20 ns, method trap, step at most 4 ps) is run on the whole macro at typ (tt, 1.2 V, 27 C)",
+        f"20 ns, method trap, steps of {stability.KICK_STEP * 1e12:g} ps) is run on the whole macro at typ (tt, 1.2 V, 27 C)",
         f"with the kit's mismatch sections and seeds {seeds[0]} to {seeds[-1]}, {samples} samples, at codes",
         f"{CODES[0]} and {CODES[1]}. Each figure is the late-to-early peak ratio, the worse of differential and",
         "common mode and of the 50 ohm loads and the mixer alone. The netlists are those of",

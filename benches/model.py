@@ -7,6 +7,7 @@ import pathlib
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -17,6 +18,12 @@ from measure.checks import MeasureError
 
 CODES          = range(16)
 FIT_CODES      = (0, 3, 6, 9, 12, 15)
+# The decks run side by side, one ngspice thread each: the core's fit codes in three decks, the
+# tones in four and the transistor reference in two.
+CORE_GROUPS    = ((0, 3), (6, 9), (12, 15))
+TONE_GROUPS    = ((0, 4), (1, 5), (2, 6), (3, 7))
+MACRO_GROUPS   = (range(0, 8), range(8, 16))
+WORKERS        = 8
 CORE_SWEEP     = "lin 15 2.5e9 6e9"
 BLOCK_SWEEP    = "lin 9 3e9 5e9"
 LOW_SWEEP      = "dec 10 1e5 2.5e9"
@@ -30,6 +37,7 @@ SUPPLIES       = ("bias", "dac", "core", "buffer")
 STATES         = {"pdown": (0, 0), "bias": (1, 0), "active": (1, 1)}
 CORE_PORTS     = {"input": ("in_p", "in_n"), "stage1": ("mid_p", "mid_n"), "stage2": ("core_p", "core_n")}
 PROBES         = ("mid_p", "mid_n")
+PROBED         = "core_probed.spice"
 MODEL          = rfdeck.ROOT / "rtl" / "gonpeak_model.sv"
 SEQUENCER      = rfdeck.ROOT / "rtl" / "gonpeak_sequencer.sv"
 
@@ -70,9 +78,13 @@ def probed_core(netlist_text):
                       ".ends lna_core_probed"]) + "\n"
 
 
+def write_probed(folder, netlist):
+    """core_probed.spice, which every deck of the bench includes, written once before they run."""
+    (folder / PROBED).write_text(probed_core(pathlib.Path(netlist).read_text()))
+
+
 def prelude(folder, header_path, netlist, title):
-    probed = folder / "core_probed.spice"
-    probed.write_text(probed_core(pathlib.Path(netlist).read_text()))
+    probed = folder / PROBED
     supplies = "\n".join(f"vsupply_{name:<7}vdd_{name:<7}0 {{vdd}}" for name in SUPPLIES)
     return f"""* {title}
 .include "{header_path}"
@@ -143,38 +155,47 @@ def core_admittance(folder, name, sweep, codes):
     return freq, {code: modelfit.injection_admittance(value) for code, value in differential.items()}
 
 
-def core_deck(folder, header_path, netlist):
-    """Unit differential currents into each core port in turn, the others open."""
+def core_deck(folder, header_path, netlist, name, runs):
+    """Unit differential currents into each core port in turn, the others open, at each run's
+    code and sweep; runs are (code, sweep, file prefix)."""
     injections = ""
     for index, (positive, negative) in enumerate(CORE_PORTS.values()):
         injections += (f"iinject_{positive:<7}0 {positive} dc 0 ac {{port=={index}}}\n"
                        f"iinject_{negative:<7}{negative} 0 dc 0 ac {{port=={index}}}\n")
     vectors = " ".join(f"v({node})" for pair in CORE_PORTS.values() for node in pair)
-    runs = [(code, CORE_SWEEP, "core") for code in FIT_CODES] + [(rfdeck.RESET_CODE, LOW_SWEEP, "core_low")]
     loop = "\n".join(f"alterparam code={code}\nalterparam port={port}\nreset\nac {sweep}\n"
-                     f"wrdata {name}_{code}_{port}.txt {vectors}"
-                     for code, sweep, name in runs for port in range(len(CORE_PORTS)))
+                     f"wrdata {prefix}_{code}_{port}.txt {vectors}"
+                     for code, sweep, prefix in runs for port in range(len(CORE_PORTS)))
     deck = (prelude(folder, header_path, netlist, "core three-port") + "\n* core and pads\n"
             + block_lines(["core", "pads"]) + f"\n.param port=0\n{injections}"
             + f".control\nset wr_singlescale\nset wr_vecnames\n{loop}\n.endc\n.end\n")
-    rfdeck.run(folder, "core", deck)
+    rfdeck.run(folder, name, deck)
 
 
-def fit_core(folder, header_path, netlist):
+def core_decks(pool, folder, header_path, netlist):
+    """The core's decks: the band at the fit codes, and the low band at the reset code."""
+    groups = [[(code, CORE_SWEEP, "core") for code in codes] for codes in CORE_GROUPS]
+    groups[-1].append((rfdeck.RESET_CODE, LOW_SWEEP, "core_low"))
+    if sorted(code for group in CORE_GROUPS for code in group) != sorted(FIT_CODES):
+        raise MeasureError("the core's deck groups do not hold each fit code once")
+    return [pool.submit(core_deck, folder, header_path, netlist, f"core_{index}", runs)
+            for index, runs in enumerate(groups)]
+
+
+def fit_core(folder):
     """Stages from the core's transfer terms, peaked nodes from its driving-point terms.
 
     Each peaked node holds the stage's load, the active inductor, the next stage's input and,
     in an extracted core, the drawn wiring, so the stages keep only their input and transfer
-    terms.
+    terms. Reads what the core's decks wrote.
     """
-    core_deck(folder, header_path, netlist)
     freq, admittance = core_admittance(folder, "core", CORE_SWEEP, FIT_CODES)
     mean = np.mean([admittance[code] for code in FIT_CODES], axis=0)
 
     stages = {"stage1": {}, "stage2": {}}
-    worst = 0.0
     for stage, terms in (("stage1", {"11": (0, 0), "12": (0, 1), "21": (1, 0)}),
                          ("stage2", {"12": (1, 2), "21": (2, 1)})):
+        worst = 0.0
         for key, (row, column) in terms.items():
             conductance, capacitance, error = modelfit.fit_conductance_capacitance(freq, mean[:, row, column])
             stages[stage][f"g{key}"], stages[stage][f"c{key}"] = conductance, capacitance
@@ -237,34 +258,12 @@ def fit_bias_lines(folder, header_path, netlist):
 # ---------------------------------------------------------------- #
 # chain: currents, noise and compression                           #
 # ---------------------------------------------------------------- #
-def chain(folder, header, header_path, netlist):
+CHAIN_NODES = {"input": ("in_p", "in_n"), "stage1": ("mid_p", "mid_n"), "stage2": ("core_p", "core_n"), "buffer": ("out_p", "out_n")}
+
+
+def chain_deck(folder, header, header_path, netlist, name, control):
+    """The signal chain from a balun-fed source at 290 K into noiseless loads, running control."""
     source_dtemp = 16.85 - rfdeck.corner_temp(header)
-    nodes = {"input": ("in_p", "in_n"), "stage1": ("mid_p", "mid_n"), "stage2": ("core_p", "core_n"), "buffer": ("out_p", "out_n")}
-    waves = " ".join(f"v({node})" for pair in nodes.values() for node in pair)
-
-    # power states
-    control = ["set wr_singlescale", "set wr_vecnames"]
-    for state, (bias_on, core_on) in STATES.items():
-        control += [f"alterparam bias_on={bias_on}", f"alterparam core_on={core_on}", "reset", "op"]
-        for supply in SUPPLIES:
-            control += [f"let current = -i(vsupply_{supply})", f"echo {state}_{supply} = $&current"]
-
-    # gains and noise at 4.8 GHz
-    control += ["alterparam bias_on=1", "alterparam core_on=1", "reset", f"ac lin 1 {NOISE_HZ:g} {NOISE_HZ:g}"]
-    gains = []
-    for stage, (positive, negative) in nodes.items():
-        control.append(f"let gain_{stage} = v({positive})-v({negative})")
-        gains.append(f"gain_{stage}")
-    control.append(f"wrdata chain_gain.txt {' '.join(gains)}")
-    for stage, (positive, negative) in list(nodes.items())[1:]:
-        control += [f"noise v({positive},{negative}) vsource lin 1 {NOISE_HZ:g} {NOISE_HZ:g}",
-                    f"let spectrum_{stage} = onoise_spectrum", f"echo noise_{stage} = $&spectrum_{stage}"]
-
-    # tone at each drive
-    for index, drive in enumerate(DRIVES):
-        control += [f"alterparam drive={drive}", "reset",
-                    f"tran 2p {TONE_PERIODS / TONE_HZ:g} 0 2p", f"wrdata tone_{index}.txt {waves}"]
-
     deck = (prelude(folder, header_path, netlist, "signal chain") + "\n* signal chain\n"
             + block_lines(["pads", "core", "buffer", "mixer"])
             + f"""
@@ -280,38 +279,74 @@ rload_n   tee_n 0 50 noisy=0
 xtee_p    out_p tee_p cparasitic c=100p
 xtee_n    out_n tee_n cparasitic c=100p
 """
-            + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
-    log = rfdeck.run(folder, "chain", deck)
+            + ".control\nset wr_singlescale\nset wr_vecnames\n" + "\n".join(control) + "\n.endc\n.end\n")
+    return rfdeck.run(folder, name, deck)
+
+
+def chain_points(folder, header, header_path, netlist):
+    """Supply currents in each power state, and the stages' gains and noise at 4.8 GHz."""
+    control = []
+    for state, (bias_on, core_on) in STATES.items():
+        control += [f"alterparam bias_on={bias_on}", f"alterparam core_on={core_on}", "reset", "op"]
+        for supply in SUPPLIES:
+            control += [f"let current = -i(vsupply_{supply})", f"echo {state}_{supply} = $&current"]
+
+    control += ["alterparam bias_on=1", "alterparam core_on=1", "reset", f"ac lin 1 {NOISE_HZ:g} {NOISE_HZ:g}"]
+    gains = []
+    for stage, (positive, negative) in CHAIN_NODES.items():
+        control.append(f"let gain_{stage} = v({positive})-v({negative})")
+        gains.append(f"gain_{stage}")
+    control.append(f"wrdata chain_gain.txt {' '.join(gains)}")
+    for stage, (positive, negative) in list(CHAIN_NODES.items())[1:]:
+        control += [f"noise v({positive},{negative}) vsource lin 1 {NOISE_HZ:g} {NOISE_HZ:g}",
+                    f"let spectrum_{stage} = onoise_spectrum", f"echo noise_{stage} = $&spectrum_{stage}"]
+    log = chain_deck(folder, header, header_path, netlist, "chain", control)
 
     names = [f"{state}_{supply}" for state in STATES for supply in SUPPLIES]
-    names += [f"noise_{stage}" for stage in list(nodes)[1:]]
+    names += [f"noise_{stage}" for stage in list(CHAIN_NODES)[1:]]
     printed = ngspice.values(log, names)
     currents = {state: {supply: printed[f"{state}_{supply}"] for supply in SUPPLIES} for state in STATES}
 
     _, vectors = ngspice.read_wrdata(folder / "chain_gain.txt", gains)
     transfer = [vectors[name][0] for name in gains]
     cumulative = [float(noise.noise_figure_db_from_spectrum(printed[f"noise_{stage}"], transfer[index + 1]))
-                  for index, stage in enumerate(list(nodes)[1:])]
+                  for index, stage in enumerate(list(CHAIN_NODES)[1:])]
     factors = modelfit.stage_noise_factors(cumulative, transfer[1:])
+    return currents, factors, cumulative
 
-    amplitudes = {stage: [] for stage in nodes}
+
+def tone_deck(folder, header, header_path, netlist, indices):
+    """The 4 GHz tone at the drives of the given indices, each record written to tone_INDEX.txt."""
+    waves = " ".join(f"v({node})" for pair in CHAIN_NODES.values() for node in pair)
+    control = []
+    for index in indices:
+        control += [f"alterparam drive={DRIVES[index]}", "reset",
+                    f"tran 2p {TONE_PERIODS / TONE_HZ:g} 0 2p", f"wrdata tone_{index}.txt {waves}"]
+    chain_deck(folder, header, header_path, netlist, f"tones_{indices[0]}", control)
+
+
+def fit_tones(folder):
+    """Each stage's saturation voltage, from the fundamental at every drive."""
+    if sorted(index for group in TONE_GROUPS for index in group) != list(range(len(DRIVES))):
+        raise MeasureError("the tone deck groups do not hold each drive once")
+    amplitudes = {stage: [] for stage in CHAIN_NODES}
     for index in range(len(DRIVES)):
-        time, vectors = ngspice.read_wrdata(folder / f"tone_{index}.txt", [f"v({node})" for pair in nodes.values() for node in pair])
-        for stage, (positive, negative) in nodes.items():
+        time, vectors = ngspice.read_wrdata(folder / f"tone_{index}.txt", [f"v({node})" for pair in CHAIN_NODES.values() for node in pair])
+        for stage, (positive, negative) in CHAIN_NODES.items():
             wave = vectors[f"v({positive})"] - vectors[f"v({negative})"]
             amplitudes[stage].append(modelfit.fundamental_amplitude(time, wave, TONE_HZ, WINDOW_PERIODS))
     saturation = {}
-    stages = list(nodes)
+    stages = list(CHAIN_NODES)
     for before, stage in zip(stages, stages[1:]):
         _, saturation[stage] = modelfit.fit_saturation(amplitudes[before], amplitudes[stage])
-    return currents, factors, cumulative, saturation
+    return saturation
 
 
 # ---------------------------------------------------------------- #
 # logic leakage                                                    #
 # ---------------------------------------------------------------- #
 def logic_pdown(folder, header_path):
-    """Leakage of the routed sequencer, its clock gate and drivers with en low.
+    """Leakage of the top level's logic, the routed sequencer with its clock gate and drivers, with en low.
 
     The whole macro's operating point in power-down does not converge at slow_cold, so the
     logic is taken on its own and added to the analog blocks' power-down currents. The clock is
@@ -320,17 +355,15 @@ def logic_pdown(folder, header_path):
     deck = f"""* logic in power-down
 .include "{header_path}"
 .include "{rfdeck.ROOT}/benches/gonpeak_sequencer.sp"
+.include "{rfdeck.ROOT}/spice/gonpeak.sp"
 
 vdd          vdd 0 {{vdd}}
-xclock_gate  clk_gated 0 0 vdd 0                    sg13g2_and2_1
-xsequencer   clk_gated 0 bias_en_q core_en_q ready_q vdd 0 gonpeak_sequencer
-xdrive_bias  bias_en bias_en_q vdd 0                sg13g2_buf_1
-xdrive_core  core_en core_en_q vdd 0                sg13g2_buf_1
-xdrive_ready ready   ready_q   vdd 0                sg13g2_buf_1
+xlogic       0 0 bias_en core_en ready vdd 0 gonpeak_logic
 
 * Without a first guess of the reset state the operating point fails at slow_cold, where the
 * leakage is too small to pull the nets.
-.nodeset v(clk_gated)=0 v(bias_en_q)=0 v(core_en_q)=0 v(ready_q)=0 v(bias_en)=0 v(core_en)=0 v(ready)=0
+.nodeset v(xlogic.clk_gated)=0 v(xlogic.bias_en_q)=0 v(xlogic.core_en_q)=0 v(xlogic.ready_q)=0
+.nodeset v(bias_en)=0 v(core_en)=0 v(ready)=0
 
 .control
 op
@@ -345,12 +378,18 @@ echo logic_current = $&current
 # ---------------------------------------------------------------- #
 # transistor reference                                             #
 # ---------------------------------------------------------------- #
-def transistor_sdd21(folder, header_path, netlist):
+def macro_deck(folder, header_path, netlist, index, codes):
     loop = "\n".join(f"alterparam code={code}\nreset\nsp lin 1 {TONE_HZ:g} {TONE_HZ:g}\n"
-                     f"wrdata macro_{code}.txt {' '.join(rfdeck.S_VECTORS)}" for code in CODES)
+                     f"wrdata macro_{code}.txt {' '.join(rfdeck.S_VECTORS)}" for code in codes)
     deck = (f"* macro at {TONE_HZ / 1e9:g} GHz\n{rfdeck.macro(header_path, netlist, 'ports', 'ports')}\n"
             f".control\nset wr_singlescale\nset wr_vecnames\n{loop}\n.endc\n.end\n")
-    rfdeck.run(folder, "macro", deck)
+    rfdeck.run(folder, f"macro_{index}", deck)
+
+
+def transistor_sdd21(folder):
+    """Sdd21 of the macro at 4 GHz at every code, from what the macro decks wrote."""
+    if sorted(code for group in MACRO_GROUPS for code in group) != list(CODES):
+        raise MeasureError("the macro deck groups do not hold each code once")
     return {code: float(20 * np.log10(np.abs(two_port(folder / f"macro_{code}.txt")[1][0, 1, 0]))) for code in CODES}
 
 
@@ -474,18 +513,35 @@ def main():
         sys.exit("error: SIGNOFF_CORNER is not set; run this bench through signoff")
 
     try:
+        write_probed(folder, netlist)
+        # Every deck runs side by side, the longest first; a failed run ends the bench.
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            runs = core_decks(pool, folder, header_path, netlist)
+            runs += [pool.submit(tone_deck, folder, header, header_path, netlist, group) for group in TONE_GROUPS]
+            runs += [pool.submit(macro_deck, folder, header_path, netlist, index, codes)
+                     for index, codes in enumerate(MACRO_GROUPS)]
+            lines = pool.submit(fit_bias_lines, folder, header_path, netlist)
+            points = pool.submit(chain_points, folder, header, header_path, netlist)
+            buffer = pool.submit(fit_buffer, folder, header_path, netlist)
+            logic = pool.submit(logic_pdown, folder, header_path)
+            for run in runs:
+                run.result()
+            taus = lines.result()
+            currents, factors, cumulative = points.result()
+            blocks_buffer = buffer.result()
+            logic_current = logic.result()
+
         # block fits
-        stages, nodes = fit_core(folder, header_path, netlist)
-        blocks = {**stages, "buffer": fit_buffer(folder, header_path, netlist)}
-        taus = fit_bias_lines(folder, header_path, netlist)
-        currents, factors, cumulative, saturation = chain(folder, header, header_path, netlist)
-        pdown = sum(currents["pdown"].values()) + logic_pdown(folder, header_path)
+        stages, nodes = fit_core(folder)
+        blocks = {**stages, "buffer": blocks_buffer}
+        saturation = fit_tones(folder)
+        pdown = sum(currents["pdown"].values()) + logic_current
         parameters = model_parameters(blocks, nodes, taus, currents, pdown, factors, saturation)
         (folder / "model_parameters.txt").write_text("".join(f"{name:<20} {value:.6e}\n" for name, value in parameters.items()))
 
         # model against transistors
         model = run_model(folder, corner, parameters)
-        transistors = transistor_sdd21(folder, header_path, netlist)
+        transistors = transistor_sdd21(folder)
         error, worst = modelfit.worst_difference({code: model[f"model_sdd21_code{code}_db"] for code in CODES}, transistors)
     except MeasureError as failure:
         sys.exit(f"error: {failure}")

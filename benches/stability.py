@@ -12,6 +12,11 @@ from measure import kick, mixedmode, ngspice
 CODES = range(16)
 KICK_AT = 0.5e-9
 KICK_OUTPUTS = ("loads", "mixer")
+# trap adds no damping of its own at any step, so a lossless ring keeps its ratio near 1
+# (tests/test_kick_step.py runs one in ngspice at this step). Against 2 ps on the extracted
+# macro the ratios move by less than 1 % at codes 0 and 15 at every corner (doc/kick_step.txt,
+# make kick-step).
+KICK_STEP = 8e-12
 # The kicks are most of the bench's time, so each output load's codes are split over decks that
 # run side by side, one ngspice thread each.
 KICK_DECKS = 4
@@ -30,12 +35,11 @@ def rollett(folder, header_path, netlist):
     return min(least)
 
 
-def kick_deck(header_path, netlist, outputs, codes):
+def kick_deck(header_path, netlist, outputs, codes, step=KICK_STEP):
     """The kicked transient at each code, written to kick_{outputs}_{code}.txt."""
     # A 100 ps, 50 uA current pulse into stage-1 outp alone; trap, because gear damps a lossless
-    # ring into a pass. Steps of 4 ps gave the ratios of 2 ps within 0.1 % (typ, code 8) at half
-    # the time.
-    loop = "\n".join(f"alterparam code={code}\nreset\ntran 4p {KICK_AT + 20e-9:g} 0 4p\n"
+    # ring into a pass.
+    loop = "\n".join(f"alterparam code={code}\nreset\ntran {step:g} {KICK_AT + 20e-9:g} 0 {step:g}\n"
                      f"wrdata kick_{outputs}_{code}.txt v(outp) v(outn)" for code in codes)
     return (f"* kicked transient\n{rfdeck.macro(header_path, netlist, 'quiet', outputs)}\n"
             f"ikick 0 xdut.xcore.mid_p pulse(0 50u {KICK_AT:g} 1p 1p 100p 1)\n"

@@ -167,13 +167,34 @@ The bridges now drive 50 ps edges, which is closer to the kit cells' own edges i
 
 With the output buffer extracted, the clean-clone CI run took 35 to 41 minutes. The stability
 bench ran its 32 kicks one after another at 2 ps steps, 40 minutes a corner under load. The
-kicks now run at 4 ps (the ratios agree with 2 ps within 0.1 %) in eight decks side by side,
-the wake transient ends at 650 ns (ready comes at 375 ns, and wake_time still needs 100 ns of
-flat record after settling), and the command benches' decks run on one ngspice thread, as the
-decks always did. The last clean-clone run still took 39 minutes. signoff starts the
-sparams, stability and startup runs before the wake runs whatever their order in the
-configuration, so the five wake transients, 10 to 12 minutes each on a loaded machine, start
-5 to 14 minutes into the run and end it. The CI time stays open in signoff/pending.
+kicks then ran at 4 ps in eight decks side by side, the wake transient ended at 650 ns (ready
+comes at 375 ns, and wake_time still needs 100 ns of flat record after settling), and the
+command benches' decks ran on one ngspice thread, as the decks always did. The clean-clone run
+still took 39 minutes (213 CPU minutes).
+
+Each bench was then timed alone at typ on an idle machine (signoff sim, one bench at a time):
+stability 23.6 CPU minutes, wake 12.2, model 4.0 (all of it in one process, 241 s), pdown
+0.8, sparams 0.6 a run (13 runs with the mismatch samples) and startup 0.2. The macro's rows
+therefore need about 210 CPU minutes, 26 minutes on 8 cores however they are ordered. The
+extracted netlists hold one device a gate finger, 573 PSP and rppd instances in the kick
+deck, and the device evaluations take 32 of the 37.5 s of one kick at 4 ps, so the kick's
+cost follows its number of steps. Two changes followed:
+
+* The kicks run at 8 ps. A kick takes 16.7 s in place of 37.5 s, and the stability bench 12
+  CPU minutes a corner in place of 23.6. Against 2 ps the ratios move by less than 1 % at
+  codes 0 and 15 at every corner (``make kick-step``, doc/kick_step.txt), and the new test
+  tests/test_kick_step.py kicks ideal tanks in ngspice at the bench's method and step: a
+  lossless one holds its ratio within 3 % of 1 from 5 to 18 GHz and a growing one grows.
+* The model bench runs its thirteen decks side by side (the core's fit codes in three, the
+  tones in four, the transistor reference in two, and one each for the bias lines, the
+  chain's operating points and noise, the buffer and the logic). At typ it takes 36 s in
+  place of 241 s, with the same parameters to the last printed digit. The planted fault
+  trim_bits_reversed reruns the model at all five corners one after another, so this is most
+  of the faults stage.
+
+signoff starts the benches in the order in which the locked limits file first names them
+(sparams, stability, startup, wake, pdown, model), not in the order of the configuration, so
+the five wake transients, 12 minutes each alone, start after the stability runs.
 
 3.5 Power-down operating point at -40 C
 ---------------------------------------

@@ -83,11 +83,17 @@ and the pytest suite under tests/.
    * - R9
      - A lossless or slowly growing tank, or a common-mode mode, passes the kick.
      - major
-     - Trapezoidal integration with steps of at most 4 ps over 20 ns (2 ps gives the same
-       ratios within 0.1 %), windows 0 to 2 ns and 18 to 20 ns, and both the differential and
-       common-mode readouts.
-     - tests/test_measure_kick.py (a lossless LC near 1, a Q = 20 tank below 0.1); stability
-       at every corner.
+     - Trapezoidal integration, which adds no damping of its own at any step, with steps of
+       8 ps over 20 ns, windows 0 to 2 ns and 18 to 20 ns, and both the differential and
+       common-mode readouts. The plan's 2 ps step cost 70 s a kick on the extracted macro;
+       at 8 ps the ratios move by less than 1 % (``make kick-step``, doc/kick_step.txt,
+       codes 0 and 15 at every corner).
+     - tests/test_measure_kick.py (a lossless LC near 1, a Q = 20 tank below 0.1);
+       tests/test_kick_step.py, which kicks ideal tanks in ngspice with the bench's pulse,
+       method and step (lossless at 5 to 18 GHz within 3 % of 1, growing above 1.2, Q = 20
+       below 0.1, Q = 400 at 2 GHz within 5 % of its decay); stability at every corner. The
+       100 ps pulse carries no energy at 10 and 20 GHz, so a lossless tank there reads 0.06
+       even at 2 ps; Rollett K to 20 GHz covers those frequencies.
    * - R10
      - With currents from two sources the cross pair's cancellation ratio grows with code and
        corner until the tank over-cancels.
@@ -109,8 +115,8 @@ and the pytest suite under tests/.
    * - R12
      - CI was undercounted at 30 minutes.
      - minor
-     - wake is 0.65 us long, every ngspice run has one thread, and the kicks run at 4 ps steps
-       in decks side by side.
+     - wake is 0.65 us long, every ngspice run has one thread, the kicks run at 8 ps steps in
+       decks side by side, and the model bench runs its thirteen decks side by side.
      - The time of the CI run, recorded in the README, with lna_core and the output buffer
        extracted.
    * - R13
