@@ -6,6 +6,11 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 JOBS    ?= $(shell nproc)
 CONFIG  := signoff/gonpeak.toml
+# signoff counts a bench run as one job, but the stability and model runs each run up to nine decks
+# side by side at nice 19 (benches/rfdeck.py). The five wake transients, the longest single
+# runs, come after sparams, stability and startup in signoff's order, so the macro's run takes
+# twice as many jobs as cores: every wake run starts within the first minutes and keeps a core.
+MACRO_JOBS ?= $(shell echo $$((2 * $(JOBS))))
 
 IVERILOG_FLAGS := -g2012 -Wall
 
@@ -75,7 +80,7 @@ test: sequencer-test model-test
 signoff: rtl layout flow
 	$(SIGNOFF) run signoff/lna_core.toml -j $(JOBS)
 	$(SIGNOFF) run signoff/output_buffer.toml -j $(JOBS)
-	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+	$(SIGNOFF) run $(CONFIG) -j $(MACRO_JOBS)
 
 pending:
 	@echo "---------------- signoff/pending"

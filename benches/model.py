@@ -169,7 +169,7 @@ def core_deck(folder, header_path, netlist, name, runs):
     deck = (prelude(folder, header_path, netlist, "core three-port") + "\n* core and pads\n"
             + block_lines(["core", "pads"]) + f"\n.param port=0\n{injections}"
             + f".control\nset wr_singlescale\nset wr_vecnames\n{loop}\n.endc\n.end\n")
-    rfdeck.run(folder, name, deck)
+    rfdeck.run(folder, name, deck, side_by_side=True)
 
 
 def core_decks(pool, folder, header_path, netlist):
@@ -229,7 +229,7 @@ def fit_buffer(folder, header_path, netlist):
             + ports(("core_p", "core_n"), ("out_p", "out_n"))
             + f".control\nset wr_singlescale\nset wr_vecnames\nsp {BLOCK_SWEEP}\nwrdata buffer_band.txt {vectors}\n"
               f"sp {LOW_SWEEP}\nwrdata buffer_low.txt {vectors}\n.endc\n.end\n")
-    rfdeck.run(folder, "buffer", deck)
+    rfdeck.run(folder, "buffer", deck, side_by_side=True)
     freq, dd = two_port(folder / "buffer_band.txt")
     parameters, error = modelfit.fit_two_port(freq, modelfit.half_admittance(dd))
     low_freq, low_dd = two_port(folder / "buffer_low.txt")
@@ -247,7 +247,7 @@ def fit_bias_lines(folder, header_path, netlist):
     deck = (prelude(folder, header_path, netlist, "bias line impedance") + "\n* loads\n"
             + block_lines(["core", "pads", "buffer", "mixer"]) + f"\n.param line=0\n{injections}\n"
             + f".control\nset wr_singlescale\nset wr_vecnames\n{loop}\n.endc\n.end\n")
-    rfdeck.run(folder, "lines", deck)
+    rfdeck.run(folder, "lines", deck, side_by_side=True)
     taus = {}
     for line in BIAS_LINES:
         freq, vectors = ngspice.read_wrdata(folder / f"line_{line}.txt", [f"v({line})"])
@@ -280,7 +280,7 @@ xtee_p    out_p tee_p cparasitic c=100p
 xtee_n    out_n tee_n cparasitic c=100p
 """
             + ".control\nset wr_singlescale\nset wr_vecnames\n" + "\n".join(control) + "\n.endc\n.end\n")
-    return rfdeck.run(folder, name, deck)
+    return rfdeck.run(folder, name, deck, side_by_side=True)
 
 
 def chain_points(folder, header, header_path, netlist):
@@ -372,7 +372,7 @@ echo logic_current = $&current
 .endc
 .end
 """
-    return ngspice.values(rfdeck.run(folder, "logic", deck), ["logic_current"])["logic_current"]
+    return ngspice.values(rfdeck.run(folder, "logic", deck, side_by_side=True), ["logic_current"])["logic_current"]
 
 
 # ---------------------------------------------------------------- #
@@ -383,7 +383,7 @@ def macro_deck(folder, header_path, netlist, index, codes):
                      f"wrdata macro_{code}.txt {' '.join(rfdeck.S_VECTORS)}" for code in codes)
     deck = (f"* macro at {TONE_HZ / 1e9:g} GHz\n{rfdeck.macro(header_path, netlist, 'ports', 'ports')}\n"
             f".control\nset wr_singlescale\nset wr_vecnames\n{loop}\n.endc\n.end\n")
-    rfdeck.run(folder, f"macro_{index}", deck)
+    rfdeck.run(folder, f"macro_{index}", deck, side_by_side=True)
 
 
 def transistor_sdd21(folder):

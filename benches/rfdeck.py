@@ -127,15 +127,27 @@ xtee_n    outn tee_n cparasitic c=100p
     return text
 
 
-def run(folder, name, text):
-    """Runs one deck in the run folder and returns its log; a failed run ends the bench."""
+# nice value of the decks that a bench runs many of side by side
+SIDE_BY_SIDE_NICE = 19
+
+
+def run(folder, name, text, side_by_side=False):
+    """Runs one deck in the run folder and returns its log; a failed run ends the bench.
+
+    side_by_side: the deck is one of many that a bench runs at once, as the stability and model
+    benches do. It then runs at nice 19, so that the single-deck runs beside it, the wake
+    transients above all, keep a core each while these decks take what is left.
+    """
     # One ngspice thread a run, because the benches run several decks side by side.
     if not re.search(r"(?im)^\.control\s*$", text):
         sys.exit(f"error: deck {name} has no .control block")
     text = re.sub(r"(?im)^\.control\s*$", ".control\nset num_threads=1", text, count=1)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    command = ["ngspice", "-b", deck.name]
+    if side_by_side:
+        command = ["nice", "-n", str(SIDE_BY_SIDE_NICE), *command]
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0 or FAILURE.search(log):

@@ -27,7 +27,7 @@ def rollett(folder, header_path, netlist):
     loop = "\n".join(f"alterparam code={code}\nreset\nsp dec 20 1e8 2e10\nwrdata k_{code}.txt {' '.join(rfdeck.S_VECTORS)}"
                      for code in CODES)
     deck = f"* rollett k\n{rfdeck.macro(header_path, netlist, 'ports', 'ports')}\n.control\nset wr_singlescale\nset wr_vecnames\n{loop}\n.endc\n.end\n"
-    rfdeck.run(folder, "rollett", deck)
+    rfdeck.run(folder, "rollett", deck, side_by_side=True)
     least = []
     for code in CODES:
         _, modes = rfdeck.read_modes(folder / f"k_{code}.txt")
@@ -66,7 +66,8 @@ def main():
 
     with ThreadPoolExecutor(max_workers=1 + KICK_DECKS * len(KICK_OUTPUTS)) as pool:
         least = pool.submit(rollett, folder, header_path, netlist)
-        runs = [pool.submit(rfdeck.run, folder, f"kick_{outputs}_deck{index}", kick_deck(header_path, netlist, outputs, codes))
+        runs = [pool.submit(rfdeck.run, folder, f"kick_{outputs}_deck{index}", kick_deck(header_path, netlist, outputs, codes),
+                            side_by_side=True)
                 for outputs in KICK_OUTPUTS for index, codes in enumerate(kick_groups())]
         for run in runs:
             run.result()

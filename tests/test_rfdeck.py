@@ -43,3 +43,18 @@ def test_deck_without_control_fails(tmp_path):
 def test_failed_run_fails(tmp_path):
     with pytest.raises(SystemExit):
         rfdeck.run(tmp_path, "broken", DECK.replace("vin in 0 dc 1", ".include no_such_file.sp\nvin in 0 dc 1"))
+
+
+def test_side_by_side_deck_runs_at_low_priority(tmp_path, monkeypatch):
+    seen = []
+    real = rfdeck.subprocess.run
+
+    def spy(command, **kwargs):
+        seen.append(command)
+        return real(command, **kwargs)
+    monkeypatch.setattr(rfdeck.subprocess, "run", spy)
+    log = rfdeck.run(tmp_path, "divider", DECK, side_by_side=True)
+    assert "v(out) = 7.500000e-01" in log
+    assert seen == [["nice", "-n", "19", "ngspice", "-b", "divider.sp"]]
+    rfdeck.run(tmp_path, "divider", DECK)
+    assert seen[-1] == ["ngspice", "-b", "divider.sp"]
