@@ -403,8 +403,8 @@ ready must wait about 35 ns more at the cold end.
 Each active inductor is a loop with gain, and its cross pair adds negative resistance. The
 stability bench computes the mixed-mode Rollett K of the whole macro from a 4-port .sp from 0.1
 to 20 GHz at all 16 codes, and kicks stage 1's positive output with a 100 ps, 50 uA current
-pulse at each code, then compares the output peak 18 to 20 ns after the kick with the peak in
-the first 2 ns. Figure 6 shows K at every code at typ and the least over the codes at each
+pulse at each code (trapezoidal integration in 8 ps steps), then compares the output peak 18 to
+20 ns after the kick with the peak in the first 2 ns. Figure 6 shows K at every code at typ and the least over the codes at each
 corner. The least K over every code, corner and frequency is 60.9 (fast_cold), and the worst
 kick ratio is 0.0037 (slow_cold) against a limit of 0.1, from the clean-clone CI run. The kick
 was also run over 30 mismatch samples at codes 0 and 15 (section 9).
@@ -588,9 +588,12 @@ the macro and 11 for its three planted faults, of which trim_bits_reversed rerun
 bench at all five corners. The target of 30 minutes is not met, and the CI time stands in
 signoff/pending.
 
-Two longer runs are kept outside CI, and their records are under doc/. ``make kick-montecarlo SAMPLES=30`` ran the kick over 30
-fixed-seed mismatch samples at typ at codes 0 and 15 (doc/kick_montecarlo.txt). The worst
-ratio is 0.0043 (code 15, seed 1012) against 0.1. ``make crossings`` ran the startup, pdown,
+Three longer runs are kept outside CI, and their records are under doc/. ``make
+kick-montecarlo SAMPLES=30`` ran the kick over 30 fixed-seed mismatch samples at typ at codes 0
+and 15 (doc/kick_montecarlo.txt). The worst ratio is 0.0043 (code 15, seed 1012) against 0.1.
+``make kick-step`` ran the kick at codes 0 and 15 at every corner at 2 ps and at the stability
+bench's 8 ps (doc/kick_step.txt); the ratios differ by at most 0.82 % (fast_cold). ``make
+crossings`` ran the startup, pdown,
 sparams and wake benches at four crossings of the specification's ranges (doc/crossings.txt):
 ss at 1.08 V and -40 C, ff at 1.08 V and 85 C, ss at 1.2 V with bcs passives, and ff at 1.2 V
 with wcs passives. Bias start-up and wake-up hold at every crossing. Sdd21, ripple and Sdd11

@@ -116,15 +116,16 @@ signoff`, `make model-report` compares the model with the transistors at every c
 copies each corner's model module to build/model/. `make plots` runs its own `signoff sim`
 benches into build/plots/ and redraws the PNG plots in doc/ (about 12 minutes), and `make
 touchstone` writes the macro's 4-port S-parameters at each corner's picked code into
-build/touchstone/. Two longer runs stay outside CI and write their records under doc/: `make
-kick-montecarlo` (the kick at codes 0 and 15 over mismatch samples) and `make crossings` (the
-short benches at crossings of the specification's ranges).
+build/touchstone/. Three longer runs stay outside CI and write their records under doc/: `make
+kick-montecarlo` (the kick at codes 0 and 15 over mismatch samples), `make kick-step` (the kick
+at 2 ps against the stability bench's 8 ps, at every corner) and `make crossings` (the short
+benches at crossings of the specification's ranges).
 
 ## 5 Repository
 
 | Folder    | Content |
 |-----------|---------|
-| spice/    | one block a file and the top, gonpeak.sp |
+| spice/    | one block a file and the top, gonpeak.sp, with the top level's logic as its own subcircuit |
 | layout/   | the klayout.db scripts that draw lna_core and output_buffer (`make layout`), their shared PCell module and the plots |
 | benches/  | ngspice decks and command benches (sparams, stability, startup, wake, pdown, model, oppoint, plot curves, Touchstone) and the routed sequencer netlist |
 | measure/  | the measurement package: mixed-mode conversion, trim code pick, band, noise, kick, wake |
