@@ -558,7 +558,7 @@ build/touchstone/.
 ==============
 
 Every landing runs ``.ci/run`` on a clean clone. It builds the sequencer and the layouts from
-source and runs ``make check``: the pytest suite (472 tests of the measurement scripts,
+source and runs ``make check``: the pytest suite (489 tests of the measurement scripts,
 the code picker, the model's fits, the layout reader and the flow's netlist writer), the Icarus
 benches of the sequencer and the model, and ``signoff run`` whole on each configuration. The
 table below lists what the sign-off runs.
@@ -583,10 +583,11 @@ table below lists what the sign-off runs.
        against the one just built; and the planted faults startup_removed,
        trim_bits_reversed and synchroniser_bypassed
 
-The clean-clone run took 39 minutes on 8 cores (213 CPU minutes): 26 minutes for the rows of
-the macro and 11 for its three planted faults, of which trim_bits_reversed reruns the model
-bench at all five corners. The target of 30 minutes is not met, and the CI time stands in
-signoff/pending.
+The clean-clone run took 21 minutes on 8 cores (1252 s, 154 CPU minutes), within the target of
+30 minutes: 17 minutes for the rows of the macro and 3 for its three planted faults. The five
+wake transients are the longest single runs, about 10 minutes each, so the decks that the
+stability and model benches run side by side yield the processor to them (design notes,
+section 3.4).
 
 Three longer runs are kept outside CI, and their records are under doc/. ``make
 kick-montecarlo SAMPLES=30`` ran the kick over 30 fixed-seed mismatch samples at typ at codes 0

@@ -193,8 +193,24 @@ cost follows its number of steps. Two changes followed:
   of the faults stage.
 
 signoff starts the benches in the order in which the locked limits file first names them
-(sparams, stability, startup, wake, pdown, model), not in the order of the configuration, so
-the five wake transients, 12 minutes each alone, start after the stability runs.
+(sparams, stability, startup, wake, pdown, model), not in the order of the configuration, and
+counts a bench run as one job whatever it runs inside. With these two changes and eight jobs the
+clean-clone run took 29.2 minutes (182 CPU minutes): two of the five wake transients, 12
+minutes each alone, waited 9 minutes for a job until the stability runs ended, and then ran
+beside the stability and model decks at equal priority.
+
+The decks that the stability and model benches run side by side now run at nice 19
+(rfdeck.run), and the macro's run takes twice as many jobs as cores (MACRO_JOBS in the
+Makefile), so that all five wake runs start within the first two minutes and keep a core
+while the side-by-side decks take what is left. In the first clean-clone run so arranged the
+wake runs ended about 11 minutes in, but the model runs, starved behind them, hit their 10-minute
+time-out, so model_agreement had no value and the planted fault trim_bits_reversed could not
+be judged. The model bench's time-out is now 30 minutes, like the stability bench's. The
+clean-clone run then took 21 minutes (1252 s, 154 CPU minutes, exit 0): the macro's rows 996 s,
+in which the wake runs took 9 to 10.5 minutes each, the model runs 11.5 to 12 and the stability
+runs 15.5 to 16.5, and the planted faults 168 s. Every row's figure is that of the
+39-minute run to the digits that the README gives, and the kick ratio at typ, from signoff sim
+of the stability bench alone, is 0.00364 at both 4 and 8 ps.
 
 3.5 Power-down operating point at -40 C
 ---------------------------------------

@@ -116,7 +116,9 @@ and the pytest suite under tests/.
      - CI was undercounted at 30 minutes.
      - minor
      - wake is 0.65 us long, every ngspice run has one thread, the kicks run at 8 ps steps in
-       decks side by side, and the model bench runs its thirteen decks side by side.
+       decks side by side, and the model bench runs its thirteen decks side by side. Those
+       decks run at nice 19 and the macro's run takes twice as many signoff jobs as cores, so
+       the five wake transients, the longest single runs, start at once and keep a core.
      - The time of the CI run, recorded in the README, with lna_core and the output buffer
        extracted.
    * - R13

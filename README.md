@@ -30,9 +30,8 @@ whose parameters are fitted to block simulations at each corner.
 ## 2 Results
 
 doc/datasheet.rst is the macro's datasheet. The table below gives each row of the
-specification from one `signoff run signoff/gonpeak.toml` on a clean clone (`.ci/run`,
-39 minutes and 213 CPU minutes on 8 cores, over the 30-minute target and listed in
-signoff/pending). lna_core and output_buffer are simulated from their extracted layouts
+specification from one `signoff run signoff/gonpeak.toml` on a clean clone (`.ci/run` with an
+empty HOME, 21 minutes and 154 CPU minutes on 8 cores, within the 30-minute target). lna_core and output_buffer are simulated from their extracted layouts
 (capacitance only), and bias_gen, tune_dac and the logic cells from their schematics. The model
 rows come from the real-number model fitted at each corner. The worst corner is the one where
 the row is furthest from its limit.
