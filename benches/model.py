@@ -20,9 +20,9 @@ CODES          = range(16)
 FIT_CODES      = (0, 3, 6, 9, 12, 15)
 # The decks run side by side, one ngspice thread each: the core's fit codes in three decks, the
 # tones in four and the transistor reference in two.
-CORE_GROUPS    = ((0, 3), (6, 9), (12, 15))
-TONE_GROUPS    = ((0, 4), (1, 5), (2, 6), (3, 7))
-MACRO_GROUPS   = (range(0, 8), range(8, 16))
+CORE_DECKS     = 3
+TONE_DECKS     = 4
+MACRO_DECKS    = 2
 WORKERS        = 8
 CORE_SWEEP     = "lin 15 2.5e9 6e9"
 BLOCK_SWEEP    = "lin 9 3e9 5e9"
@@ -174,10 +174,8 @@ def core_deck(folder, header_path, netlist, name, runs):
 
 def core_decks(pool, folder, header_path, netlist):
     """The core's decks: the band at the fit codes, and the low band at the reset code."""
-    groups = [[(code, CORE_SWEEP, "core") for code in codes] for codes in CORE_GROUPS]
+    groups = [[(code, CORE_SWEEP, "core") for code in codes] for codes in rfdeck.deck_groups(FIT_CODES, CORE_DECKS)]
     groups[-1].append((rfdeck.RESET_CODE, LOW_SWEEP, "core_low"))
-    if sorted(code for group in CORE_GROUPS for code in group) != sorted(FIT_CODES):
-        raise MeasureError("the core's deck groups do not hold each fit code once")
     return [pool.submit(core_deck, folder, header_path, netlist, f"core_{index}", runs)
             for index, runs in enumerate(groups)]
 
@@ -327,8 +325,6 @@ def tone_deck(folder, header, header_path, netlist, indices):
 
 def fit_tones(folder):
     """Each stage's saturation voltage, from the fundamental at every drive."""
-    if sorted(index for group in TONE_GROUPS for index in group) != list(range(len(DRIVES))):
-        raise MeasureError("the tone deck groups do not hold each drive once")
     amplitudes = {stage: [] for stage in CHAIN_NODES}
     for index in range(len(DRIVES)):
         time, vectors = ngspice.read_wrdata(folder / f"tone_{index}.txt", [f"v({node})" for pair in CHAIN_NODES.values() for node in pair])
@@ -388,8 +384,6 @@ def macro_deck(folder, header_path, netlist, index, codes):
 
 def transistor_sdd21(folder):
     """Sdd21 of the macro at 4 GHz at every code, from what the macro decks wrote."""
-    if sorted(code for group in MACRO_GROUPS for code in group) != list(CODES):
-        raise MeasureError("the macro deck groups do not hold each code once")
     return {code: float(20 * np.log10(np.abs(two_port(folder / f"macro_{code}.txt")[1][0, 1, 0]))) for code in CODES}
 
 
@@ -517,9 +511,10 @@ def main():
         # Every deck runs side by side, the longest first; a failed run ends the bench.
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             runs = core_decks(pool, folder, header_path, netlist)
-            runs += [pool.submit(tone_deck, folder, header, header_path, netlist, group) for group in TONE_GROUPS]
+            runs += [pool.submit(tone_deck, folder, header, header_path, netlist, group)
+                     for group in rfdeck.deck_groups(range(len(DRIVES)), TONE_DECKS)]
             runs += [pool.submit(macro_deck, folder, header_path, netlist, index, codes)
-                     for index, codes in enumerate(MACRO_GROUPS)]
+                     for index, codes in enumerate(rfdeck.deck_groups(CODES, MACRO_DECKS))]
             lines = pool.submit(fit_bias_lines, folder, header_path, netlist)
             points = pool.submit(chain_points, folder, header, header_path, netlist)
             buffer = pool.submit(fit_buffer, folder, header_path, netlist)

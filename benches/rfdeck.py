@@ -127,6 +127,11 @@ xtee_n    outn tee_n cparasitic c=100p
     return text
 
 
+def deck_groups(items, decks):
+    """items dealt over that many decks that run side by side, each item in one deck."""
+    return [items[index::decks] for index in range(decks)]
+
+
 # nice value of the decks that a bench runs many of side by side
 SIDE_BY_SIDE_NICE = 19
 

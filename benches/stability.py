@@ -55,10 +55,6 @@ def kick_ratio(folder, outputs, code):
     return max(kick.kick_decay(time, differential, KICK_AT), kick.kick_decay(time, common, KICK_AT))
 
 
-def kick_groups():
-    return [CODES[index::KICK_DECKS] for index in range(KICK_DECKS)]
-
-
 def main():
     folder, header, netlist = rfdeck.environment()
     header_path = folder / "corner.header.spice"
@@ -68,7 +64,7 @@ def main():
         least = pool.submit(rollett, folder, header_path, netlist)
         runs = [pool.submit(rfdeck.run, folder, f"kick_{outputs}_deck{index}", kick_deck(header_path, netlist, outputs, codes),
                             side_by_side=True)
-                for outputs in KICK_OUTPUTS for index, codes in enumerate(kick_groups())]
+                for outputs in KICK_OUTPUTS for index, codes in enumerate(rfdeck.deck_groups(CODES, KICK_DECKS))]
         for run in runs:
             run.result()
         k_min = least.result()

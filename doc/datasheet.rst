@@ -558,7 +558,7 @@ build/touchstone/.
 ==============
 
 Every landing runs ``.ci/run`` on a clean clone. It builds the sequencer and the layouts from
-source and runs ``make check``: the pytest suite (489 tests of the measurement scripts,
+source and runs ``make check``: the pytest suite (495 tests of the measurement scripts,
 the code picker, the model's fits, the layout reader and the flow's netlist writer), the Icarus
 benches of the sequencer and the model, and ``signoff run`` whole on each configuration. The
 table below lists what the sign-off runs.

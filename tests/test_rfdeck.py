@@ -58,3 +58,15 @@ def test_side_by_side_deck_runs_at_low_priority(tmp_path, monkeypatch):
     assert seen == [["nice", "-n", "19", "ngspice", "-b", "divider.sp"]]
     rfdeck.run(tmp_path, "divider", DECK)
     assert seen[-1] == ["ngspice", "-b", "divider.sp"]
+
+
+@pytest.mark.parametrize("items, decks", [(range(16), 8), (range(16), 2), ((0, 3, 6, 9, 12, 15), 3), (range(8), 4), (range(5), 3)])
+def test_deck_groups_hold_each_item_once(items, decks):
+    groups = rfdeck.deck_groups(items, decks)
+    assert len(groups) == decks
+    assert sorted(item for group in groups for item in group) == sorted(items)
+
+
+def test_deck_groups_known_answer():
+    assert [list(group) for group in rfdeck.deck_groups(range(8), 4)] == [[0, 4], [1, 5], [2, 6], [3, 7]]
+    assert [list(group) for group in rfdeck.deck_groups((0, 3, 6, 9, 12, 15), 3)] == [[0, 9], [3, 12], [6, 15]]
