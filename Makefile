@@ -67,9 +67,25 @@ layout-plot: layout
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/plot.py
 
 # ---------------------------------------------------------------- main job
-# The typical-corner S-parameters and the wake-up of the whole macro.
-main: rtl
-	$(SIGNOFF) sim $(CONFIG) sparams wake --corner typ --samples 0 -j $(JOBS)
+# The typical-corner S-parameters and the wake-up of the whole macro. The configuration
+# simulates lna_core and output_buffer extracted from build/layout/, so main draws them first.
+MAIN_RUNS := build/main
+
+main: rtl layout
+	$(SIGNOFF) sim $(CONFIG) sparams wake --corner typ --samples 0 -j $(JOBS) --out $(MAIN_RUNS)
+
+# ---------------------------------------------------------------- datasheet figures from runs
+# The drawn cells' areas come from their own sign-off runs, made here on fresh layouts. The
+# trim input comes from the sparams run of the last make main.
+.PHONY: datasheet-area datasheet-trim
+
+datasheet-area: layout
+	$(SIGNOFF) run signoff/lna_core.toml -j $(JOBS)
+	$(SIGNOFF) run signoff/output_buffer.toml -j $(JOBS)
+	PYTHONPATH=.:benches $(PYTHON) benches/datasheet_runs.py area
+
+datasheet-trim:
+	PYTHONPATH=.:benches $(PYTHON) benches/datasheet_runs.py trim
 
 # ---------------------------------------------------------------- tests and sign-off
 check: test pending signoff

@@ -1,3 +1,4 @@
+* differential gain of the drawn lna_core
 * ---------------------------------------------------------------- *
 * lna_core_gain.sp  core differential gain at 4 GHz                *
 * ---------------------------------------------------------------- *

@@ -5,6 +5,7 @@
 import os
 import pathlib
 import re
+import string
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -12,6 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 import rfdeck
+import spice_netlist
 from measure import mixedmode, ngspice, noise
 from measure import modelfit
 from measure.checks import MeasureError
@@ -51,31 +53,28 @@ def probed_core(netlist_text):
     The schematic and the extracted core both name the stage-1 outputs mid_p and mid_n, so
     the fits see the drawn core's own wiring wherever the netlist is extracted.
     """
-    lines = netlist_text.splitlines()
-    start = next((index for index, line in enumerate(lines) if re.match(r"(?i)\.subckt\s+lna_core\s", line)), None)
-    if start is None:
+    try:
+        cells = spice_netlist.subcircuits([netlist_text], kinds=string.ascii_lowercase)
+    except spice_netlist.NetlistError as error:
+        raise MeasureError(f"the netlist cannot be read: {error}") from error
+    core = cells.get("lna_core")
+    if core is None:
         raise MeasureError("the netlist holds no lna_core subcircuit")
-    end = next((index for index in range(start + 1, len(lines)) if re.match(r"(?i)\.ends\b", lines[index])), None)
-    if end is None:
-        raise MeasureError("lna_core has no .ends")
-    header = lines[start]
-    body = start + 1
-    while body < end and lines[body].startswith("+"):
-        header += " " + lines[body][1:]
-        body += 1
-    ports = header.split()[2:]
-    if any("=" in port for port in ports):
+    if core.params:
         raise MeasureError("lna_core takes no parameters")
-    nets = {token.lower() for line in lines[body:end] if line.strip() and line.lstrip()[0] not in "*+."
-            for token in line.split()[1:]}
-    nets |= {token.lower() for line in lines[body:end] if line.startswith("+") for token in line[1:].split()}
+
+    nets = {node for instance in core.instances.values() for node in instance.nodes}
     for probe in PROBES:
-        if probe in (port.lower() for port in ports):
+        if probe in core.ports:
             raise MeasureError(f"{probe} is already a port of lna_core")
         if probe not in nets:
             raise MeasureError(f"lna_core has no net {probe} to probe")
-    return "\n".join([" ".join([".subckt lna_core_probed", *ports, *PROBES]), *lines[body:end],
-                      ".ends lna_core_probed"]) + "\n"
+
+    # Every card is copied as its own physical lines, so continued lines stay as written.
+    lines = netlist_text.splitlines()
+    numbers = sorted(number for card in [*core.instances.values(), *core.others] for number in card.lines)
+    return "\n".join([" ".join([".subckt lna_core_probed", *core.ports, *PROBES]),
+                      *(lines[number] for number in numbers), ".ends lna_core_probed"]) + "\n"
 
 
 def write_probed(folder, netlist):
@@ -416,7 +415,8 @@ def wrapper(corner, parameters):
     """A module of the model with one corner's parameters, for a user's top-level simulation."""
     overrides = ",\n".join(f"    .{name:<20}({value:.9e})" for name, value in parameters.items())
     return f"""// gonpeak_model_{corner}.sv  model parameters fitted at {corner}
-// Written by benches/model.py from block simulations of this corner; do not edit.
+// Written by benches/model.py in a run of signoff sim signoff/gonpeak.toml model --corner {corner},
+// from block simulations of this corner; do not edit.
 
 `timescale 1ns/1ps
 
@@ -424,14 +424,18 @@ module gonpeak_model_{corner} (
   input  logic       en,
   input  logic       clk,
   input  logic [3:0] trim,
+  input  real        freq_hz,
   output logic       ready,
   output real        idd,
-  output real        envelope
+  output real        envelope,
+  output real        gain_db,
+  output real        nf_db
 );
 
   gonpeak_model #(
 {overrides}
-  ) model (.en(en), .clk(clk), .trim(trim), .ready(ready), .idd(idd), .envelope(envelope));
+  ) model (.en(en), .clk(clk), .trim(trim), .freq_hz(freq_hz), .ready(ready), .idd(idd), .envelope(envelope),
+           .gain_db(gain_db), .nf_db(nf_db));
 
 endmodule
 """
@@ -449,11 +453,13 @@ module model_run;
   logic       en;
   logic       clk  = 1'b1;
   logic [3:0] trim = 4'd{rfdeck.RESET_CODE};
+  real        freq_hz = {TONE_HZ:g};
   logic       ready;
-  real        idd, envelope;
+  real        idd, envelope, gain_db, nf_db;
   realtime    wake;
 
-  gonpeak_model_{corner} wrapped (.en(en), .clk(clk), .trim(trim), .ready(ready), .idd(idd), .envelope(envelope));
+  gonpeak_model_{corner} wrapped (.en(en), .clk(clk), .trim(trim), .freq_hz(freq_hz), .ready(ready), .idd(idd),
+                                  .envelope(envelope), .gain_db(gain_db), .nf_db(nf_db));
 
   // clk rises at 0 and every 31.25 ns after, as the wake bench's clock does
   always #15.625 clk = ~clk;

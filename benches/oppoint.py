@@ -4,6 +4,7 @@
 
 import math
 import os
+import re
 import shutil
 import sys
 import time
@@ -24,7 +25,7 @@ CONFIG = ROOT / "signoff/gonpeak.toml"
 RUNS = ROOT / "build/oppoint"
 WORKERS = 2
 
-# ---------------------------------------------------------------- conditions and limits
+# ---------------------------------------------------------------- conditions and design targets
 CODES = (0, 8, 15)
 REFERENCE_CODE = 8
 MISMATCH_CODES = (0, 15)
@@ -33,6 +34,7 @@ NOISE_CORNER = "typ"
 TESTER_VDD = 1.2
 TESTER_TEMP = 27
 LOW_SUPPLY_CASE = "typ_1v08"
+HIGH_SUPPLY_CASE = "typ_1v32"
 
 CIN_FREQ = 4e9
 L_FREQ = 4e9
@@ -45,6 +47,8 @@ BUFFER_GATE_ROOM = 0.15
 HEADROOM_MV = {"slow_cold": 100, LOW_SUPPLY_CASE: 100}
 HEADROOM_OTHER_MV = 50
 L_LIMIT_PCT = 5
+STAGE_CURRENT_PCT = 10
+COPY_ERROR_PCT = 10
 RATIO_LIMIT = 0.8
 GM1_LIMIT_PCT = 10
 CIN_LIMIT_PF = {"typ": 0.50}
@@ -68,6 +72,9 @@ STAGE1_GM = "xcore.xstage1.xcs_p"
 LOADS = {"xpeak1": (["xcore.xstage1.xfb_p"], ["xcore.xstage1.xcs_p", "xcore.xstage1.xload_p"]),
          "xpeak2": (["xcore.xstage2.xload_p"], [])}
 STAGE1_FEEDBACK = "xcore.xstage1.xfb_p"
+# mirror devices of bias_gen and the DAC replica; repeated instances (xvb_diode1 to 6) form one copy
+BIAS_COPY = re.compile(r"^x(core|stage|ib|vb|vbn|vbg|vbp)_(p_|n_)?(left|right|copy|diode)\d*$")
+DAC_REPLICA = "xdac.xreplica"
 INNER = {"sg13_lv_nmos": "nsg13_lv_nmos", "sg13_lv_pmos": "nsg13_lv_pmos", "rppd": "nr1"}
 KIND = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 
@@ -112,7 +119,8 @@ def configuration():
     if NOISE_CORNER not in names or not set(MISMATCH_CORNERS) <= set(names):
         raise MeasureError(f"the limits file lacks a corner among {NOISE_CORNER}, {', '.join(MISMATCH_CORNERS)}")
     typical = corners[names.index(NOISE_CORNER)]
-    corners.append(replace(typical, name=LOW_SUPPLY_CASE, vdd=min(corner.vdd for corner in corners)))
+    low, high = min(corner.vdd for corner in corners), max(corner.vdd for corner in corners)
+    corners += [replace(typical, name=LOW_SUPPLY_CASE, vdd=low), replace(typical, name=HIGH_SUPPLY_CASE, vdd=high)]
 
     own = {cell["name"]: cell["schematic"] for cell in config.get("cell", []) if "schematic" in cell}
     files = []
@@ -161,6 +169,13 @@ class Design:
                 if wanted not in self.devices[name]:
                     raise MeasureError(f"{cell.name} has no device {wanted}")
         self.stack = [(label, path, self.model(path)) for label, path in STACK]
+        bias = oppoint.resolve(self.found, "gonpeak", "xbias").model
+        self.copies = [f"xbias.{name}" for name, device in self.found[bias].instances.items()
+                       if device.model in KIND and BIAS_COPY.match(name)] + [DAC_REPLICA]
+        if len(self.copies) < 2:
+            raise MeasureError("bias_gen has no mirror device named as a copy, diode or core device")
+        for path in self.copies:
+            self.model(path)
         for path in [STAGE1_GM, STAGE1_FEEDBACK, *(path for resistors, devices in LOADS.values() for path in resistors + devices)]:
             self.model(path)
 
@@ -257,6 +272,9 @@ def op_probes(design):
         for quantity in ("vds", "vdss", "ids"):
             probes[(path, quantity)] = design.probe(path, quantity)
     probes[(STAGE1_GM, "gm")] = design.probe(STAGE1_GM, "gm")
+    for path in design.copies:
+        for quantity in ("gm", "ids"):
+            probes[(path, quantity)] = design.probe(path, quantity)
     for resistors, devices in LOADS.values():
         for path in resistors:
             probes[(path, "r_ac")] = design.probe(path, "r_ac")
@@ -469,12 +487,12 @@ def headroom_limit(corner):
 def print_headroom(corners, results, design):
     print("\n1 Headroom")
     print("\nMargin is VDS, or VSD for a PMOS, less PSP's vdss, at codes 0, 8 and 15. The buffer's gate row")
-    print(f"is vdd - {BUFFER_GATE_ROOM:.2f} V - vbg with limit 0. The power-down clamps are off while awake and not listed.")
+    print(f"is vdd - {BUFFER_GATE_ROOM:.2f} V - vbg with target 0. The power-down clamps are off while awake and not listed.")
     codes = [str(code) for code in CODES]
     for number, corner in enumerate(corners, start=1):
         points = results[corner.name]["op"]
         limit = headroom_limit(corner)
-        print(f"\n1.{number} {corner.label}, limit {limit} mV")
+        print(f"\n1.{number} {corner.label}, target {limit} mV")
         rows = []
         entries = [(f"{peak} {device}", device_path(peak, device), limit) for peak in design.peaks for device in design.devices[peak]]
         entries += [(label, path, limit) for label, path, _ in design.stack]
@@ -488,7 +506,7 @@ def print_headroom(corners, results, design):
         rows.append(["buffer gate vbg", "", "", "", *(f"{margin:.0f}" for margin in gate), "0",
                      status([f"code {code}" for code, margin in zip(codes, gate) if margin < 0])])
         table([("device", "<")] + [(f"I {code} (uA)", ">") for code in codes] + [(f"margin {code} (mV)", ">") for code in codes]
-              + [("limit (mV)", ">"), ("status", "<")], rows)
+              + [("target (mV)", ">"), ("status", "<")], rows)
         for peak in design.peaks:
             nodes = sorted(key[1] for key in points[REFERENCE_CODE] if isinstance(key, tuple) and key[0] == peak)
             print(f"  {peak} nodes at code {REFERENCE_CODE}: "
@@ -504,7 +522,7 @@ def print_inductance(rows_of, references, results, design):
     print("at the port nodes, behind the coupling capacitors. It is taken from an AC run of each cell alone, with")
     print("the sizes that lna_core gives it, at the vtune and pd of the macro's own operating point, driven at p and n.")
     print("Near the cell's own resonance this effective L grows large, and above it turns negative (capacitive).")
-    print(f"The reference is the same process and passives at {TESTER_VDD:.2f} V and {TESTER_TEMP} C; the limit, "
+    print(f"The reference is the same process and passives at {TESTER_VDD:.2f} V and {TESTER_TEMP} C; the target, "
           f"{L_LIMIT_PCT} %, holds at code {REFERENCE_CODE}.\n")
     rows = []
     for name, corner in rows_of:
@@ -521,7 +539,7 @@ def print_inductance(rows_of, references, results, design):
     codes = [str(code) for code in CODES]
     table([("corner", "<"), ("inductor", "<")] + [(f"I_tune {code} (uA)", ">") for code in codes]
           + [(f"L {code} (nH)", ">") for code in codes] + [("against", "<")]
-          + [(f"dL {code} (%)", ">") for code in codes] + [("limit (%)", ">"), ("status", "<")], rows)
+          + [(f"dL {code} (%)", ">") for code in codes] + [("target (%)", ">"), ("status", "<")], rows)
 
 
 def print_ratio(corners, results, design):
@@ -544,7 +562,7 @@ def print_ratio(corners, results, design):
                          *(f"{value:.3f}" for value in ratios), f"{RATIO_LIMIT:g}",
                          status([f"code {code}" for code, value in zip(CODES, ratios) if value > RATIO_LIMIT])])
     table([("corner", "<"), ("inductor", "<"), ("gm_cross (mS)", ">"), ("gm_cg (mS)", ">"), ("G_load (mS)", ">")]
-          + [(f"ratio {code}", ">") for code in CODES] + [("limit", ">"), ("status", "<")], rows)
+          + [(f"ratio {code}", ">") for code in CODES] + [("target", ">"), ("status", "<")], rows)
 
 
 def print_phase(corners, results, design):
@@ -563,7 +581,7 @@ def print_phase(corners, results, design):
 
 def print_stage1(corners, results):
     print("\n5 Stage-1 transconductance and input capacitance")
-    print(f"\ngm of one stage-1 common source at code {REFERENCE_CODE}, against typ (limit {GM1_LIMIT_PCT} %), and the shunt")
+    print(f"\ngm of one stage-1 common source at code {REFERENCE_CODE}, against typ (target {GM1_LIMIT_PCT} %), and the shunt")
     print(f"capacitance per side at the input pin at {CIN_FREQ / 1e9:g} GHz, pad included, from the AC admittance of the macro.\n")
     typical = results[NOISE_CORNER]["op"][REFERENCE_CODE][(STAGE1_GM, "gm")]
     rows = []
@@ -577,8 +595,8 @@ def print_stage1(corners, results):
         misses += [f"C at code {code}" for code, cap in zip(CODES, caps) if cap > limit]
         rows.append([corner.name, f"{1e3 * gm:.1f}", f"{deviation:+.1f}", str(GM1_LIMIT_PCT), *(f"{cap:.3f}" for cap in caps),
                      f"{limit:.2f}", status(misses)])
-    table([("corner", "<"), ("gm1 (mS)", ">"), ("against typ (%)", ">"), ("limit (%)", ">")]
-          + [(f"C_in {code} (pF)", ">") for code in CODES] + [("limit (pF)", ">"), ("status", "<")], rows)
+    table([("corner", "<"), ("gm1 (mS)", ">"), ("against typ (%)", ">"), ("target (%)", ">")]
+          + [(f"C_in {code} (pF)", ">") for code in CODES] + [("target (pF)", ">"), ("status", "<")], rows)
 
 
 def print_noise(result):
@@ -590,7 +608,7 @@ def print_noise(result):
     print("The stage-1 feedback rppd's share shows that the poly resistors make noise.\n")
     figure = 10 * math.log10(found["factor"])
     table([("corner", "<"), ("code", ">"), ("NF (dB)", ">"), ("F", ">"), ("F without cell", ">"), ("cell share", ">"),
-           ("limit", ">"), ("feedback rppd share", ">"), ("status", "<")],
+           ("target", ">"), ("feedback rppd share", ">"), ("status", "<")],
           [[NOISE_CORNER, str(result["code"]), f"{figure:.2f}", f"{found['factor']:.3f}", f"{found['factor'] - found['share']:.3f}",
             f"{found['share']:.3f}", f"{SHARE_LIMIT:g}", f"{found['feedback']:.3f}",
             status(["share"] if found["share"] > SHARE_LIMIT else [])]])
@@ -644,7 +662,46 @@ def print_mismatch(corners, results, design, sigmas):
                              f"{1e3 * point[(peak, 'n', 'cross')]:.2f}", f"{ratios['p']:.3f}", f"{ratios['n']:.3f}",
                              f"{highest:.3f} ({side})", f"{RATIO_LIMIT:g}", status(["ratio"] if highest > RATIO_LIMIT else [])])
     table([("corner", "<"), ("inductor", "<"), ("code", ">"), ("nominal", ">"), ("gm_cross p (mS)", ">"), ("gm_cross n (mS)", ">"),
-           ("ratio p", ">"), ("ratio n", ">"), ("worst", ">"), ("limit", ">"), ("status", "<")], rows)
+           ("ratio p", ">"), ("ratio n", ">"), ("worst", ">"), ("target", ">"), ("status", "<")], rows)
+
+
+def print_copies(corners, results, design, sigmas):
+    print("\n9 Stage currents and bias copies")
+    print(f"\nEach stage's current at code {REFERENCE_CODE} against typ (target {STAGE_CURRENT_PCT} %).\n")
+    typical = results[NOISE_CORNER]["op"][REFERENCE_CODE]
+    rows = []
+    for corner in corners:
+        point = results[corner.name]["op"][REFERENCE_CODE]
+        deviations = [oppoint.deviation_pct(point[(path, "ids")], typical[(path, "ids")]) for _, path, _ in design.stack[1:]]
+        misses = [label for (label, _, _), deviation in zip(design.stack[1:], deviations) if abs(deviation) > STAGE_CURRENT_PCT]
+        rows.append([corner.name, *(f"{deviation:+.1f}" for deviation in deviations), str(STAGE_CURRENT_PCT), status(misses)])
+    table([("corner", "<")] + [(f"{label} (%)", ">") for label, _, _ in design.stack[1:]] + [("target (%)", ">"), ("status", "<")], rows)
+    print(f"\nEach mirror device of bias_gen, and the DAC replica, with its current error at 3 sigma of the kit's threshold")
+    print(f"mismatch (3 K / sqrt(W L) times gm/Id at typ, code {REFERENCE_CODE}). Repeated instances count as one copy of")
+    print(f"their summed area. The target is {COPY_ERROR_PCT} %.\n")
+    groups = {}
+    for path in design.copies:
+        groups.setdefault(re.sub(r"\d+$", "", path), []).append(path)
+    rows = []
+    for name, paths in groups.items():
+        instances = [oppoint.resolve(design.found, "gonpeak", path) for path in paths]
+        area = sum(schematic_um(device.params["w"]) * schematic_um(device.params["l"]) for device in instances)
+        current = sum(typical[(path, "ids")] for path in paths)
+        gm = sum(typical[(path, "gm")] for path in paths)
+        error = oppoint.copy_error_pct(sigmas, KIND[instances[0].model], area, gm / current)
+        rows.append([name, str(len(paths)), f"{area:.2f}", f"{1e6 * current:.0f}", f"{gm / current:.1f}", f"{error:.1f}",
+                     str(COPY_ERROR_PCT), status(["error"] if error > COPY_ERROR_PCT else [])])
+    table([("copy", "<"), ("instances", ">"), ("area (um2)", ">"), ("I (uA)", ">"), ("gm/Id (1/V)", ">"), ("3 sigma (%)", ">"),
+           ("target (%)", ">"), ("status", "<")], rows)
+
+
+def schematic_um(text):
+    """A w or l card value in um: 1.5u, 1.5e-6 or a plain number in metres."""
+    match = re.fullmatch(r"([-+0-9.eE]+)(u?)", str(text).strip(), re.IGNORECASE)
+    if not match:
+        raise MeasureError(f"size {text!r} is not a number in metres or um")
+    value = float(match[1])
+    return value if match[2] else value * 1e6
 
 
 # ---------------------------------------------------------------- main
@@ -712,6 +769,7 @@ def main():
     print_noise(results[NOISE_CORNER])
     print_lift(corners, results)
     print_mismatch(corners, results, design, sigmas)
+    print_copies(corners, results, design, sigmas)
 
 
 if __name__ == "__main__":

@@ -1,3 +1,4 @@
+* differential gain of the drawn output_buffer
 * ---------------------------------------------------------------- *
 * output_buffer_gain.sp  buffer differential gain at 4 GHz         *
 * ---------------------------------------------------------------- *

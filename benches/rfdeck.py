@@ -15,6 +15,7 @@ from measure import mixedmode, ngspice
 ROOT = Path(__file__).resolve().parent.parent
 RESET_CODE = 8
 
+TITLE = re.compile(r"\*[ \t]*\w")
 FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                      r"unable to open|no such vector|could not find", re.I | re.M)
 
@@ -143,6 +144,10 @@ def run(folder, name, text, side_by_side=False):
     benches do. It then runs at nice 19, so that the single-deck runs beside it, the wake
     transients above all, keep a core each while these decks take what is left.
     """
+    # title line first
+    if not TITLE.match(text):
+        sys.exit(f"error: deck {name} does not begin with a title line")
+
     # One ngspice thread a run, because the benches run several decks side by side.
     if not re.search(r"(?im)^\.control\s*$", text):
         sys.exit(f"error: deck {name} has no .control block")

@@ -2,8 +2,11 @@
 # sparams.py  trim pick, band S-parameters and noise figure        #
 # ---------------------------------------------------------------- #
 
+import sys
+
 import rfdeck
-from measure import band, ngspice, noise, trim
+from measure import band, datasheet, ngspice, noise, trim
+from measure.checks import MeasureError
 
 CODES = range(16)
 BAND = "sp lin 18 3.1e9 4.8e9"
@@ -15,7 +18,7 @@ def sweep_codes(folder, header, netlist, name, codes):
     header_path.write_text(header)
     loop = "\n".join(f"alterparam code={code}\nreset\n{BAND}\nwrdata {name}_{code}.txt {' '.join(rfdeck.S_VECTORS)}"
                      for code in codes)
-    deck = f"* {name}\n{rfdeck.macro(header_path, netlist, 'ports', 'ports')}\n.control\nset wr_singlescale\nset wr_vecnames\n{loop}\n.endc\n.end\n"
+    deck = f"* band S-parameters, {name} sweep\n{rfdeck.macro(header_path, netlist, 'ports', 'ports')}\n.control\nset wr_singlescale\nset wr_vecnames\n{loop}\n.endc\n.end\n"
     rfdeck.run(folder, name, deck)
     result = {}
     for code in codes:
@@ -49,8 +52,22 @@ def noise_figure(folder, header, netlist, code):
     return noise.noise_figure_db_from_spectrum(spectrum["onoise_spectrum"][0], gain["gain"][0])
 
 
+def extracted_cells(netlist):
+    """Cells that signoff's netlist holds as extracted layouts, not schematics."""
+    try:
+        return datasheet.extracted_count(netlist.read_text())
+    except (OSError, UnicodeDecodeError, MeasureError) as error:
+        sys.exit(f"error: can't count the extracted cells of {netlist}: {error}")
+
+
+def edge_lines(differences):
+    """The picker's input, one figure a code in code order."""
+    return [f"edge_difference_db_code_{code} = {value:.4f}" for code, value in sorted(differences.items())]
+
+
 def main():
     folder, header, netlist = rfdeck.environment()
+    print(f"extracted_cells = {extracted_cells(netlist)}")
 
     # tester's pick at 1.2 V and 27 C
     picked = sweep_codes(folder, rfdeck.tester_header(header), netlist, "pick", CODES)
@@ -65,6 +82,7 @@ def main():
     lowest = min(band.band_min_db(freq, dd[:, 1, 0]), band.band_min_db(mixer_freq, mixer_gain))
     reset_freq, reset_dd = measured[rfdeck.RESET_CODE]
 
+    print("\n".join(edge_lines(differences)))
     print(f"code = {code}")
     print(f"sdd21_min_db = {lowest:.4f}")
     print(f"ripple_db = {ripple:.4f}")

@@ -282,6 +282,59 @@ a tie. The code then holds at every supply and temperature. The sparams bench re
 each corner's process and passives, and measures the corner with the picked code. The
 code-picking function is ``measure.trim.pick_code`` and has its own tests.
 
+The picker's input is the edge difference at each code, Sdd21 at 4.8 GHz less Sdd21 at
+3.1 GHz in dB. The sparams bench prints it as ``edge_difference_db_code_0`` to
+``edge_difference_db_code_15``, and ``make datasheet-trim`` copies the values of the typical
+corner from the last ``make main`` into this section.
+
+.. trim input begin
+
+The table below gives the picker's input from the sparams run at typ in ``make main`` (extracted
+lna_core, output_buffer, other blocks schematic), where it picked code 7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 20 30
+
+   * - Code
+     - Edge difference (dB)
+     - Code
+     - Edge difference (dB)
+   * - 0
+     - -4.11
+     - 8
+     - 0.72
+   * - 1
+     - -3.74
+     - 9
+     - 1.48
+   * - 2
+     - -3.29
+     - 10
+     - 2.23
+   * - 3
+     - -2.76
+     - 11
+     - 2.95
+   * - 4
+     - -2.16
+     - 12
+     - 3.64
+   * - 5
+     - -1.50
+     - 13
+     - 4.28
+   * - 6
+     - -0.79
+     - 14
+     - 4.87
+   * - 7
+     - -0.04
+     - 15
+     - 5.41
+
+.. trim input end
+
 The table below gives the picked code and the ripple across the band before trim (at the
 reset code 8) and after it, from the clean-clone CI run.
 
@@ -420,14 +473,42 @@ was also run over 30 mismatch samples at codes 0 and 15 (section 9).
 lna_core is drawn by one klayout.db script, layout/lna_core.py, which places the kit's PCells
 with every size read from the schematic. Both halves mirror about the core's axis, each
 cross-coupled pair is a 2 x 2 common-centroid quad with dummies, and the stage devices are
-interdigitated. The core measures 248 x 272 um (67,507 um2). ``signoff run
-signoff/lna_core.toml`` finds no DRC error, matches LVS, and meets the core's gain row (at least
-10 dB at 4 GHz into the buffer) at typ, slow_cold and fast_hot. The output buffer is drawn by
-layout/output_buffer.py on the same PCell module, 125 x 98 um (12,303 um2), with interdigitated
-followers and sinks and 4 um output tracks. ``signoff run signoff/output_buffer.toml`` finds no
-DRC error, matches LVS, and meets the buffer's own gain row (at least -6 dB into the mixer and a
-50 ohm port) at the same three corners. Both drawn cells are extracted in every RF row of
-section 3.
+interdigitated. ``signoff run signoff/lna_core.toml`` finds no DRC error, matches LVS, and
+meets the core's gain row (at least 10 dB at 4 GHz into the buffer) at typ, slow_cold and
+fast_hot. The output buffer is drawn by layout/output_buffer.py on the same PCell module, with
+interdigitated followers and sinks and 4 um output tracks. ``signoff run
+signoff/output_buffer.toml`` finds no DRC error, matches LVS, and meets the buffer's own gain
+row (at least -6 dB into the mixer and a 50 ohm port) at the same three corners. Both drawn
+cells are extracted in every RF row of section 3, and the sparams bench counts them in its own
+netlist (``extracted_cells``, at least 2), because signoff's tables label every row of the
+macro "on the schematic".
+
+.. drawn-cell areas begin
+
+The table below gives the area of each drawn cell from its own sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 22 40
+
+   * - Cell
+     - Area (um2)
+     - Sign-off verdict
+     - Layout SHA-256, first 16 digits
+   * - lna_core
+     - 70,770
+     - PASS
+     - 964683110c3152b7
+   * - output_buffer
+     - 12,312
+     - PASS
+     - 9bd04d431e9b2172
+
+The areas were copied by ``make datasheet-area`` from the report.json of ``signoff run
+signoff/lna_core.toml`` and ``signoff run signoff/output_buffer.toml`` (signoff 1.6c), run on
+the layouts whose digests are given.
+
+.. drawn-cell areas end
 
 .. figure:: lna_core_layout.png
 
@@ -520,39 +601,104 @@ To simulate the macro in a system, compile rtl/gonpeak_model.sv and rtl/gonpeak_
 with one corner's parameter module. ``make signoff`` followed by ``make model-report`` copies
 the modules of the five corners to build/model/ (gonpeak_model_typ.sv and so on), and
 ``signoff sim signoff/gonpeak.toml model --corner CORNER`` writes one into its run folder. Each
-has the macro's logic pins and two real outputs.
+module has the ports in the table below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 12 72
+   :widths: 16 12 12 60
 
    * - Port
+     - Direction
      - Type
      - Function
    * - en, clk
+     - input
      - logic
      - enable and 32 MHz clock, as on the macro
    * - trim[3:0]
+     - input
      - logic
      - tune code
+   * - freq_hz
+     - input
+     - real
+     - frequency in Hz at which gain_db and nf_db are given
    * - ready
+     - output
      - logic
      - from the sequencer RTL
    * - idd
+     - output
      - real
      - supply current in A, by power state
    * - envelope
+     - output
      - real
      - output amplitude over its settled value, 0 in power-down
+   * - gain_db
+     - output
+     - real
+     - settled Sdd21 in dB at the code on trim and at freq_hz
+   * - nf_db
+     - output
+     - real
+     - settled noise figure in dB at the code on trim and at freq_hz
+
+gain_db and nf_db take a new code or frequency at once, in power-down as well. They are NaN
+while trim holds an unknown bit or freq_hz is not positive, so an unconnected freq_hz cannot
+pass for 0 dB. The output amplitude is the settled amplitude that gain_db gives, times
+envelope. The settling of vtune after a code change is not modelled, because the macro's trim
+must be static while enabled.
+
+The example below is compiled and run by the test suite as it stands here. It loads a trim
+code in power-down, wakes the macro and prints the figures at two frequencies.
+
+.. code-block:: systemverilog
+
+   `timescale 1ns/1ps
+
+   module lna_system;
+
+     logic       en      = 1'b0;
+     logic       clk     = 1'b0;
+     logic [3:0] trim    = 4'd8;
+     real        freq_hz = 4.0e9;
+     logic       ready;
+     real        idd, envelope, gain_db, nf_db;
+
+     gonpeak_model_typ lna (
+       .en       (en),
+       .clk      (clk),
+       .trim     (trim),
+       .freq_hz  (freq_hz),
+       .ready    (ready),
+       .idd      (idd),
+       .envelope (envelope),
+       .gain_db  (gain_db),
+       .nf_db    (nf_db)
+     );
+
+     always #15.625 clk = ~clk;
+
+     initial begin
+       #100 trim = 4'd12;
+       #100 en   = 1'b1;
+       wait (ready);
+       $display("code %0d at %.2f GHz: Sdd21 %.3f dB, NF %.3f dB", trim, freq_hz / 1e9, gain_db, nf_db);
+       freq_hz = 4.8e9;
+       #1 $display("code %0d at %.2f GHz: Sdd21 %.3f dB, NF %.3f dB", trim, freq_hz / 1e9, gain_db, nf_db);
+       $display("input P1dB at code 12, 4 GHz: %.1f dBm", lna.model.p1db_dbm(12, 4.0e9));
+       $finish;
+     end
+
+   endmodule
 
 The functions ``sdd21_db(code, freq)``, ``noise_figure_db(code, freq)`` and ``p1db_dbm(code,
-freq)`` of the inner ``gonpeak_model`` instance give the small-signal figures. For example,
-with ``gonpeak_model_typ lna (.en(en), .clk(clk), .trim(trim), .ready(ready), .idd(idd),
-.envelope(envelope));`` a testbench reads ``lna.model.sdd21_db(8, 4e9)``. Icarus Verilog runs
-it with ``iverilog -g2012``. For the S-parameters of the transistors in a circuit simulator,
-``make touchstone`` writes the macro's 4-port S-parameters (ports inp, inn, outp, outn, 50 ohm,
-0.1 to 20 GHz, pads and output DC blocks included) at each corner's picked code into
-build/touchstone/.
+freq)`` of the inner ``gonpeak_model`` instance give the small-signal figures at any code and
+frequency without driving the ports, as the last line of the example does for compression. Icarus Verilog runs the model with ``iverilog -g2012``. For the
+S-parameters of the transistors in a circuit simulator, ``make touchstone`` writes the macro's
+4-port S-parameters (ports inp, inn, outp, outn, 50 ohm, 0.1 to 20 GHz, pads and output DC
+blocks included) at each corner's picked code into build/touchstone/.
 
 9 Verification
 ==============

@@ -16,7 +16,7 @@ PORTS, SIZES = schematic.read([SCHEMATIC], "output_buffer")
 
 OUTPUT = ROOT / "build" / "layout" / "output_buffer.gds"
 
-# Each output carries its follower's current on to the sink (3.8 mA at typ, 5.4 mA at fast_hot),
+# Each output carries its follower's current on to the sink (4.9 mA at typ, 7 mA at fast_hot),
 # so the output tracks and the supplies are drawn 4 um wide.
 WIDTHS = {"outp": 4.0, "outn": 4.0, "vdd": 4.0, "vss": 4.0}
 
@@ -26,13 +26,14 @@ top = pcell.layout.create_cell("output_buffer")
 # ---------------------------------------------------------------- floorplan
 # Bands from the top down, with entries as pcell.Floorplan takes them. The gates meet vbg and vdd
 # in the channel under the coupling caps, and the outputs have one channel between the followers
-# and their sinks.
+# and their sinks. Each follower has its body on its own output, so the two sit in separate
+# isolated p-wells, mirrored about the axis, and are not interdigitated.
 FLOORPLAN = [
     [("", "xbias", "F", "fold"), ("", "xcin", "N", "")],
-    [("", "xfollow", "N", "wide")],
+    [("", "xfollow", "N", "tied wide isolated")],
     [("", "xsink", "N", "tied wide")],
 ]
-GROUPS = {"xfollow": "interdigitated", "xsink": "interdigitated"}
+GROUPS = {"xsink": "interdigitated"}
 
 
 # A failed run must leave no GDS behind for signoff to judge.

@@ -35,9 +35,17 @@ NARROW_FINGER = 0.4
 # Drain and source stubs of a device drawn wide, for a large current
 WIDE_STUB = 2.0
 
+# isolated p-well, in um from the ring's inner edge
+RING_INSET = 0.4
+RING_WIDTH = 2.0
+RING_TAP = (0.7, 1.3)
+RING_METAL = (0.75, 1.25)
+RING_BURIED = 1.4
+RING_CUT_PITCH = 0.8
+
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "Metal1": (8, 0), "pSD": (14, 0),
           "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0),
-          "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "NWell": (31, 0), "TopVia1": (125, 0),
+          "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "NWell": (31, 0), "nBuLay": (32, 0), "TopVia1": (125, 0),
           "TopMetal1": (126, 0), "Metal3.text": (30, 25), "Metal3.pin": (30, 2)}
 VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
@@ -301,6 +309,63 @@ def fold(block):
     return block
 
 
+def frame(cell, layer, outer, inner):
+    """A ring between two nested boxes, as four boxes."""
+    box(cell, layer, outer.left, outer.bottom, outer.right, inner.bottom)
+    box(cell, layer, outer.left, inner.top, outer.right, outer.top)
+    box(cell, layer, outer.left, inner.bottom, inner.left, inner.top)
+    box(cell, layer, inner.right, inner.bottom, outer.right, inner.top)
+
+
+def isolate(block, ring_net="vdd"):
+    """Put a MOS block in the kit's isolated p-well, with nBuLay under it and an NWell ring tied to ring_net.
+
+    The ring's Metal1 is tied where it crosses the block's own top stub of ring_net, so the block needs one.
+    """
+    cell = block.cell
+    core = db.DBox()
+    for layer in ("Activ", "GatPoly", "pSD", "nSD", "Metal1"):
+        for found in shapes_of(cell, layer):
+            core += found
+    inner = core.enlarged(RING_INSET, RING_INSET)
+    outer = inner.enlarged(RING_WIDTH, RING_WIDTH)
+
+    # ring, ntap strip and buried layer
+    frame(cell, "NWell", outer, inner)
+    buried = inner.enlarged(RING_BURIED, RING_BURIED)
+    box(cell, "nBuLay", buried.left, buried.bottom, buried.right, buried.top)
+    tap_outer, tap_inner = inner.enlarged(RING_TAP[1], RING_TAP[1]), inner.enlarged(RING_TAP[0], RING_TAP[0])
+    frame(cell, "Activ", tap_outer, tap_inner)
+    frame(cell, "nSD", tap_outer.enlarged(0.1, 0.1), tap_inner.enlarged(-0.1, -0.1))
+    metal_outer, metal_inner = inner.enlarged(RING_METAL[1], RING_METAL[1]), inner.enlarged(RING_METAL[0], RING_METAL[0])
+    frame(cell, "Metal1", metal_outer, metal_inner)
+
+    # contacts along the strip's centre line
+    middle = inner.enlarged(sum(RING_TAP) / 2, sum(RING_TAP) / 2)
+    for start, end, fixed, vertical in ((middle.left, middle.right, middle.bottom, False), (middle.left, middle.right, middle.top, False),
+                                        (middle.bottom, middle.top, middle.left, True), (middle.bottom, middle.top, middle.right, True)):
+        count = max(1, int((end - start) / RING_CUT_PITCH))
+        for index in range(count + 1):
+            along = start + (end - start) * index / count
+            x, y = (fixed, along) if vertical else (along, fixed)
+            box(cell, "Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+
+    # ring tie and stubs carried out to the new outline
+    ties = [(x, width) for net, x, width, side in block.terminals if net == ring_net and side == "top"]
+    if not ties:
+        raise LayoutError(f"{block.cell.name}: an isolated well needs a top stub of {ring_net} for its ring")
+    for x, width in ties:
+        via_array(cell, "Via1", x - width / 2, metal_inner.top, x + width / 2, metal_outer.top, margin=0.0)
+    outline = block.outline + outer.enlarged(0.3, 0.3)
+    for net, x, width, side in block.terminals:
+        if side == "top":
+            box(cell, "Metal2", x - width / 2, block.outline.top, x + width / 2, outline.top)
+        else:
+            box(cell, "Metal2", x - width / 2, outline.bottom, x + width / 2, block.outline.bottom)
+    block.outline = outline
+    return block
+
+
 def halves(device):
     """Two equal halves of a device: fingers each, finger width."""
     each = max(1, (device.ng + 1) // 2)
@@ -362,6 +427,8 @@ def interdigitated(name, first, second, tied=False, wide=False):
 # ---------------------------------------------------------------- floorplan
 def block_for(device, how):
     how = how.split()
+    if "isolated" in how and not (device.model.endswith("nmos") and "tied" in how):
+        raise LayoutError(f"{device.path}: only an NMOS with source and body tied can sit in an isolated well")
     if device.model == "cap_cmim":
         return cap_block(device, one_sided="one_sided" in how)
     if device.model == "rppd":
@@ -373,6 +440,8 @@ def block_for(device, how):
             raise LayoutError(f"{device.path}: source and body differ and cannot be tied")
         block = mos_block(device.path, device.model, device.nets, device.w / fingers, device.l, fingers,
                           tie_source=tied, tap_stub=not tied, wide="wide" in how)
+        if "isolated" in how:
+            block = isolate(block)
     return fold(block) if "fold" in how else block
 
 
@@ -389,9 +458,10 @@ class Floorplan:
     at the top level, with its _n partner mirrored to the right. Orientation N is as drawn, with
     drain and gate up, and F flipped. How holds any of tied (source and body joined, one supply
     stub), fold (bottom terminals brought up beside it), one_sided (a MIM with both plates taken
-    out on its upper edge) and wide (drain and source stubs for a large current). An entry that
-    groups names is drawn as one matched group on the axis: interdigitated, or a kind that
-    drawings maps to its own function of (name, first, second).
+    out on its upper edge), wide (drain and source stubs for a large current) and isolated (a tied
+    NMOS in the kit's isolated p-well, its ring on vdd). An entry that groups names is drawn as
+    one matched group on the axis: interdigitated, or a kind that drawings maps to its own
+    function of (name, first, second).
     """
 
     def __init__(self, top, ports, sizes, bands, groups, drawings=None, quiet=(), widths=None, rails=False):

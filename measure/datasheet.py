@@ -66,6 +66,11 @@ def netlist_views(text):
     return views
 
 
+def extracted_count(text):
+    """How many cells of a signoff netlist are extracted layouts."""
+    return sum(view == "extracted" for view in netlist_views(text).values())
+
+
 def views_note(views):
     """Short wording of the views, such as "extracted lna_core, other blocks schematic"."""
     if not views:

@@ -179,6 +179,18 @@ def three_sigma(sigmas, kind, w, l, mult, stronger):
     }
 
 
+def copy_error_pct(sigmas, kind, area_um2, gm_over_id):
+    """Current error of a bias copy at 3 sigma of threshold mismatch, in percent.
+
+    area_um2 is the gate area of the whole copy, its repeated instances added up.
+    """
+    if kind not in ("nmos", "pmos"):
+        raise MeasureError(f"kind {kind!r} is neither nmos nor pmos")
+    area_um2 = positive_number(area_um2, "gate area")
+    gm_over_id = positive_number(gm_over_id, "gm/Id")
+    return 100 * 3 * sigmas[(kind, "delvto")] / math.sqrt(area_um2) * gm_over_id
+
+
 # ---------------------------------------------------------------- noise
 def noise_contributions(text):
     """Output noise densities (V/sqrt(Hz)) of ngspice's noise1 plot, printed one to a line."""

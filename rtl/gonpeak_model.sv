@@ -100,14 +100,18 @@ module gonpeak_model #(
   input  logic       en,
   input  logic       clk,
   input  logic [3:0] trim,
+  input  real        freq_hz,
   output logic       ready,
   output real        idd,
-  output real        envelope
+  output real        envelope,
+  output real        gain_db,
+  output real        nf_db
 );
 
-  localparam real PI          = 3.14159265358979;
-  localparam int  DF_POINTS   = 64;
-  localparam real ONE_DB      = 0.891250938133746;
+  localparam real         PI        = 3.14159265358979;
+  localparam int          DF_POINTS = 64;
+  localparam real         ONE_DB    = 0.891250938133746;
+  localparam logic [63:0] NAN_BITS  = 64'h7ff8_0000_0000_0000;
 
   // ---------------------------------------------------------------- //
   // complex arithmetic                                               //
@@ -290,6 +294,22 @@ module gonpeak_model #(
     end
     return available_dbm($exp((low + high) / 2.0));
   endfunction
+
+  // ---------------------------------------------------------------- //
+  // applied code and frequency                                       //
+  // ---------------------------------------------------------------- //
+  // An unknown code or a frequency that is not positive gives NaN, so an unconnected
+  // freq_hz or an undriven trim fails every comparison downstream instead of passing as 0 dB.
+  always begin
+    if ((^trim) === 1'bx || !(freq_hz > 0.0)) begin
+      gain_db = $bitstoreal(NAN_BITS);
+      nf_db   = $bitstoreal(NAN_BITS);
+    end else begin
+      gain_db = sdd21_db(trim, freq_hz);
+      nf_db   = noise_figure_db(trim, freq_hz);
+    end
+    @(trim or freq_hz);
+  end
 
   // ---------------------------------------------------------------- //
   // power states and wake-up                                         //

@@ -16,17 +16,24 @@ module gonpeak_sequencer (
   localparam int unsigned READY_DELAY = 6;
   localparam logic [3:0]  LAST_COUNT  = 4'(CORE_DELAY + READY_DELAY - 1);
 
+  logic       clear_n;
   logic [1:0] enable_sync;
   logic       run;
   logic [3:0] count;
   logic       done;
 
+  // asynchronous clear
+  // en reaches the flops through always_comb, which runs once at time zero
+  // after every process has started. An en that is low from its declaration
+  // then still gives them a falling edge, where a bare port would give none.
+  always_comb clear_n = en;
+
   // reset synchroniser
   // en clears both flops at once, so power-down needs no clock. The first
   // flop may see a runt edge of the gated clock, which the second one absorbs.
-  always_ff @(posedge clk or negedge en) begin
-    if (!en) enable_sync <= 2'b00;
-    else     enable_sync <= {enable_sync[0], 1'b1};
+  always_ff @(posedge clk or negedge clear_n) begin
+    if (!clear_n) enable_sync <= 2'b00;
+    else          enable_sync <= {enable_sync[0], 1'b1};
   end
 
   assign run     = enable_sync[1];

@@ -15,18 +15,18 @@ xpd_p        pd       core_en vdd vdd sg13_lv_pmos w=2u    l=0.13u ng=1   $ driv
 xpd_n        pd       core_en vss vss sg13_lv_nmos w=1u    l=0.13u ng=1
 
 * header
-* One header feeds the core and every PMOS mirror, so its drop cancels in the mirror ratios.
-xheader      core_supply bias_off vdd vdd sg13_lv_pmos w=40u l=0.2u ng=8   $ 16 mV at 200 uA, L=0.2u to cut fast_hot leakage
+* One header feeds both cores and every PMOS mirror, so its drop cancels in the mirror ratios.
+xheader      core_supply bias_off vdd vdd sg13_lv_pmos w=80u l=0.2u ng=16  $ 20 mV at 0.6 mA, L=0.2u to cut fast_hot leakage
 
 * ---------------------------------------------------------------- *
-* constant-gm core                                                 *
+* tune reference                                                   *
 * ---------------------------------------------------------------- *
 xcore_p_left   nmos_gate pmos_gate core_supply vdd sg13_lv_pmos w=16u l=1u ng=4   $ long L for mirror accuracy
 xcore_p_right  pmos_gate pmos_gate core_supply vdd sg13_lv_pmos w=16u l=1u ng=4
-xcore_n_left   nmos_gate nmos_gate vss         vss sg13_lv_nmos w=2u l=0.5u ng=1   $ unit of every NMOS copy
+xcore_n_left   nmos_gate nmos_gate vss         vss sg13_lv_nmos w=2u l=0.5u ng=1
 xcore_n_right  pmos_gate nmos_gate degeneration vss sg13_lv_nmos w=8u l=0.5u ng=4  $ K = 4
 * The core resistor is three quarters rppd and one quarter rsil. The rsil share flattens the
-* reference over temperature, so the tune current holds the inductors' gm at -40 C.
+* tune current over temperature, so the inductors' gm holds at -40 C.
 xcore_r        degeneration mid_r vss rppd w=1u l=12u
 xcore_rsil     mid_r vss vss rsil w=0.5u l=75u                                   $ sets 25 uA at typ
 
@@ -44,46 +44,80 @@ xstart_inject  pmos_gate startup_gate nmos_gate vss sg13_lv_nmos w=0.5u l=0.13u 
 xstart_clamp   startup_gate bias_off vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * ---------------------------------------------------------------- *
-* NMOS lines, fed by PMOS copies                                   *
+* tune current                                                     *
 * ---------------------------------------------------------------- *
-xvb_copy       vb_feed  pmos_gate core_supply vdd sg13_lv_pmos w=16u l=1u ng=4
-xvb_copy2      vb_feed  pmos_gate core_supply vdd sg13_lv_pmos w=16u l=1u ng=4
-xvb_switch     vb       core_off  vb_feed     vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xvb_diode      vb       vb        vss         vss sg13_lv_nmos w=0.8u l=0.13u ng=1  $ 62 uA/um, the stage-2 device density
-xvb_clamp      vb       core_off  vss         vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xvb_cap        vb       vss       cap_cmim w=26u l=26u                              $ 1 pF, tau near 10 ns
+xib_copy       ib_sink  nmos_gate vss         vss sg13_lv_nmos w=2u l=0.5u ng=1   $ 1 unit, 25 uA
+xib_switch     ib_dac   core_en   ib_sink     vss sg13_lv_nmos w=2u l=0.13u ng=1
 
-xvbn_copy      vbn_feed pmos_gate core_supply vdd sg13_lv_pmos w=16u l=1u ng=4
+* ---------------------------------------------------------------- *
+* stage reference                                                  *
+* ---------------------------------------------------------------- *
+* rppd alone sets the stages' gm, so gm R holds against the rppd loads and feedback resistors.
+xstage_p_left   stage_ngate stage_pgate core_supply vdd sg13_lv_pmos w=64u l=1u ng=16
+xstage_p_right  stage_pgate stage_pgate core_supply vdd sg13_lv_pmos w=64u l=1u ng=16
+xstage_n_left1  stage_ngate stage_ngate vss         vss sg13_lv_nmos w=4u l=0.5u ng=1
+xstage_n_left2  stage_ngate stage_ngate vss         vss sg13_lv_nmos w=4u l=0.5u ng=1
+xstage_n_right  stage_pgate stage_ngate stage_degeneration vss sg13_lv_nmos w=32u l=0.5u ng=8 $ K = 4
+xstage_r        stage_degeneration vss vss rppd w=1u l=7u                           $ sets 50 uA at typ
+
+xstage_clamp_p  stage_pgate bias_en core_supply vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xstage_clamp_n  stage_ngate bias_off vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+xstage_pull     stage_start vss core_supply vdd sg13_lv_pmos w=0.15u l=8u ng=1
+xstage_detect   stage_start stage_ngate vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+xstage_inject   stage_pgate stage_start stage_ngate vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xstage_sclamp   stage_start bias_off vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* ---------------------------------------------------------------- *
+* stage 2 line                                                     *
+* ---------------------------------------------------------------- *
+* Six repeated 1 um diodes at the stage-2 density hold the 3 sigma copy error near 10 %. The
+* rppd in their drains puts them at the stage-2 drain level, not at their own gate voltage.
+xvb_copy       vb_feed  stage_pgate core_supply vdd sg13_lv_pmos w=384u l=1u ng=96  $ 6 units, 300 uA
+xvb_switch     vb       core_off  vb_feed     vdd sg13_lv_pmos w=32u l=0.13u ng=8
+xvb_level      vb       vb_drain  vss rppd w=1u l=2.4u                               $ about 0.2 V
+xvb_diode1     vb_drain vb        vss         vss sg13_lv_nmos w=1u l=0.13u ng=1
+xvb_diode2     vb_drain vb        vss         vss sg13_lv_nmos w=1u l=0.13u ng=1
+xvb_diode3     vb_drain vb        vss         vss sg13_lv_nmos w=1u l=0.13u ng=1
+xvb_diode4     vb_drain vb        vss         vss sg13_lv_nmos w=1u l=0.13u ng=1
+xvb_diode5     vb_drain vb        vss         vss sg13_lv_nmos w=1u l=0.13u ng=1
+xvb_diode6     vb_drain vb        vss         vss sg13_lv_nmos w=1u l=0.13u ng=1
+xvb_clamp      vb       core_off  vss         vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xvb_cap        vb       vss       cap_cmim w=26u l=26u                              $ 1 pF
+
+* ---------------------------------------------------------------- *
+* buffer lines                                                     *
+* ---------------------------------------------------------------- *
+xvbn_copy      vbn_feed stage_pgate core_supply vdd sg13_lv_pmos w=112u l=1u ng=28   $ 1.75 units
 xvbn_switch    vbn      core_off  vbn_feed    vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xvbn_diode     vbn      vbn       vss         vss sg13_lv_nmos w=1.02u l=0.3u ng=1   $ 25 uA/um, the buffer sink density
+xvbn_diode1    vbn      vbn       vss         vss sg13_lv_nmos w=1.02u l=0.3u ng=1   $ 25 uA/um, the buffer sink density
+xvbn_diode2    vbn      vbn       vss         vss sg13_lv_nmos w=1.02u l=0.3u ng=1
+xvbn_diode3    vbn      vbn       vss         vss sg13_lv_nmos w=1.02u l=0.3u ng=1
+xvbn_diode4    vbn      vbn       vss         vss sg13_lv_nmos w=1.02u l=0.3u ng=1
 xvbn_clamp     vbn      core_off  vss         vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xvbn_cap       vbn      vss       cap_cmim w=26u l=26u                              $ 1 pF
 
 * Four units in parallel set vbg, because one unit on its own source resistor is near 14 kohm
 * and would give a 30 ns time constant with the buffer's gate load.
-xvbg_copy1     vbg_feed pmos_gate core_supply vdd sg13_lv_pmos w=16u l=1u ng=4
-xvbg_copy2     vbg_feed pmos_gate core_supply vdd sg13_lv_pmos w=16u l=1u ng=4
-xvbg_copy3     vbg_feed pmos_gate core_supply vdd sg13_lv_pmos w=16u l=1u ng=4
-xvbg_copy4     vbg_feed pmos_gate core_supply vdd sg13_lv_pmos w=16u l=1u ng=4
-xvbg_switch    vbg      core_off  vbg_feed    vdd sg13_lv_pmos w=8u l=0.13u ng=2  $ 100 uA at a few mV
-xvbg_diode1    vbg      vbg       vbg_source  vss sg13_lv_nmos w=0.64u l=0.13u ng=1  $ 39 uA/um, the buffer follower density
-xvbg_diode2    vbg      vbg       vbg_source  vss sg13_lv_nmos w=0.64u l=0.13u ng=1
-xvbg_diode3    vbg      vbg       vbg_source  vss sg13_lv_nmos w=0.64u l=0.13u ng=1
-xvbg_diode4    vbg      vbg       vbg_source  vss sg13_lv_nmos w=0.64u l=0.13u ng=1
+xvbg_copy      vbg_feed stage_pgate core_supply vdd sg13_lv_pmos w=128u l=1u ng=32  $ 100 uA
+xvbg_switch    vbg      core_off  vbg_feed    vdd sg13_lv_pmos w=8u l=0.13u ng=2    $ 100 uA at a few mV
+xvbg_diode1    vbg      vbg       vbg_source  vbg_source sg13_lv_nmos w=0.64u l=0.13u ng=1  $ 39 uA/um, the buffer follower density
+xvbg_diode2    vbg      vbg       vbg_source  vbg_source sg13_lv_nmos w=0.64u l=0.13u ng=1
+xvbg_diode3    vbg      vbg       vbg_source  vbg_source sg13_lv_nmos w=0.64u l=0.13u ng=1
+xvbg_diode4    vbg      vbg       vbg_source  vbg_source sg13_lv_nmos w=0.64u l=0.13u ng=1
 xvbg_r         vbg_source vss vss rppd w=1u l=11u                                    $ 0.30 V at 100 uA, typ
 xvbg_clamp     vbg      core_off  vss         vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xvbg_cap       vbg      vss       cap_cmim w=26u l=26u                              $ 1 pF
 
 * ---------------------------------------------------------------- *
-* vbp and ib_dac, fed by NMOS copies                               *
+* stage 1 line                                                     *
 * ---------------------------------------------------------------- *
-xvbp_copy      vbp_sink nmos_gate vss         vss sg13_lv_nmos w=5u l=0.5u ng=2   $ 2.5 units, 62 uA
-xvbp_switch    vbp      core_en   vbp_sink    vss sg13_lv_nmos w=2u l=0.13u ng=1
-xvbp_diode     vbp      vbp       vdd         vdd sg13_lv_pmos w=1.5u l=0.2u ng=1    $ 41 uA/um, the stage-1 load density
+* The rppd between drain and gate puts the vbp diode near the stage-1 load's own VSD.
+xvbp_copy      vbp_sink stage_ngate vss       vss sg13_lv_nmos w=9.2u l=0.5u ng=2  $ 2.3 units, 60 uA
+xvbp_switch    vbp      core_en   vbp_sink    vss sg13_lv_nmos w=8u l=0.13u ng=2
+xvbp_diode     vbp_drain vbp      vdd         vdd sg13_lv_pmos w=2u l=0.2u ng=1      $ the stage-1 load density
+xvbp_level     vbp_drain vbp      vss rppd w=1u l=17u                                 $ about 0.3 V
 xvbp_clamp     vbp      core_en   vdd         vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xvbp_cap       vdd      vbp       cap_cmim w=36u l=36u                              $ 2 pF to vdd, tau near 5 ns
-
-xib_copy       ib_sink  nmos_gate vss         vss sg13_lv_nmos w=2u l=0.5u ng=1   $ 1 unit, 25 uA
-xib_switch     ib_dac   core_en   ib_sink     vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 .ends bias_gen

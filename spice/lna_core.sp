@@ -8,6 +8,7 @@
 * The 26 um coupling puts the cell's series resonance near 2.4 GHz at code 15 at fast_hot, so
 * the cell stays inductive across the band.
 xstage1 inp inn mid_p mid_n vbp vdd vss          lna_input_stage
+* Half the stage-2 cell's currents, and a cross pair of one tenth, so its Q stays near 1.
 xpeak1  mid_p mid_n vtune pd vdd vss             active_inductor
 + wcouple=26u wtune=4u ntune=2 wcg=12u lcg=0.26u ncg=3 wcs=8u ncs=4 wcross=2u ncross=1 wcc=8u
 + wrep=1u nrep=1 wrepcs=0.6u lrepr=10u
@@ -15,7 +16,5 @@ xpeak1  mid_p mid_n vtune pd vdd vss             active_inductor
 * stage 2, the trimmed peaking
 xstage2 mid_p mid_n outp outn vb vdd vss         lna_gain_stage
 xpeak2  outp outn vtune pd vdd vss               active_inductor
-+ wcouple=40u wtune=8u ntune=4 wcg=24u lcg=0.26u ncg=6 wcs=16u ncs=8 wcross=20u ncross=10 wcc=16u
-+ wrep=2u nrep=1 wrepcs=1.25u lrepr=10u
 
 .ends lna_core

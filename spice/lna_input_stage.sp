@@ -17,8 +17,8 @@ xfb_p     outp gate_p vss rppd w=4u l=6.4u                       $ about 420 ohm
 xfb_n     outn gate_n vss rppd w=4u l=6.4u
 
 * current-source loads from vbp
-xload_p   outp vbp vdd vdd sg13_lv_pmos w=162u l=0.2u ng=48      $ low density keeps saturation at 1.08 V and 85 C
-xload_n   outn vbp vdd vdd sg13_lv_pmos w=162u l=0.2u ng=48
+xload_p   outp vbp vdd vdd sg13_lv_pmos w=216u l=0.2u ng=48      $ low density keeps saturation at 1.08 V and 85 C
+xload_n   outn vbp vdd vdd sg13_lv_pmos w=216u l=0.2u ng=48
 
 
 .ends lna_input_stage

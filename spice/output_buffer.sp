@@ -12,12 +12,15 @@ xcin_n    inn gate_n cap_cmim w=44u l=44u
 xbias_p   vbg gate_p vss rppd w=0.5u l=9u                        $ about 5 kohm, 15 ns with the coupling cap
 xbias_n   vbg gate_n vss rppd w=0.5u l=9u
 
-* followers from vbg
-xfollow_p vdd gate_p outp vss sg13_lv_nmos w=160u l=0.13u ng=31  $ 3.8 mA at lower density for gm, output near 0.3 V
-xfollow_n vdd gate_n outn vss sg13_lv_nmos w=160u l=0.13u ng=31
+* followers from vbg, each in an isolated p-well with its body on its source
+* The wells' NWell rings and nBuLay sit on vdd. The kit's isolbox junctions are left out, because
+* the LVS that signs this cell off has no isolbox device. A schematic trial with them lost about
+* 0.1 dB of buffer gain.
+xfollow_p vdd gate_p outp outp sg13_lv_nmos w=208u l=0.13u ng=40 $ 4.9 mA at lower density for gm, output near 0.3 V
+xfollow_n vdd gate_n outn outn sg13_lv_nmos w=208u l=0.13u ng=40
 
 * sinks from vbn
-xsink_p   outp vbn vss vss sg13_lv_nmos w=128u l=0.3u ng=24
-xsink_n   outn vbn vss vss sg13_lv_nmos w=128u l=0.3u ng=24
+xsink_p   outp vbn vss vss sg13_lv_nmos w=166.4u l=0.3u ng=32
+xsink_n   outn vbn vss vss sg13_lv_nmos w=166.4u l=0.3u ng=32
 
 .ends output_buffer

@@ -17,7 +17,7 @@ xinv3_n  trim3_b trim3 vss vss sg13_lv_nmos w=0.5u l=0.13u
 * replica at the tune source's operating point
 * The replica drains into a copy of the common-source device, so it sees the VSD that the tune
 * sources see at X. Its current is mirrored back onto the top of the string and held to ib.
-xreplica    drain tap0 vdd vdd sg13_lv_pmos w=1.6u l=0.2u ng=1
+xreplica    drain tap0 vdd vdd sg13_lv_pmos w=2.4u l=0.2u ng=1       $ at ib, puts the typical schematic pick near the reset code
 xrep_load   drain drain vss vss sg13_lv_nmos w=1.3u l=0.13u ng=1
 xrep_copy   mirror drain vss vss sg13_lv_nmos w=1.3u l=0.13u ng=1
 xrep_diode  mirror mirror vdd vdd sg13_lv_pmos w=4u l=0.2u ng=2
@@ -43,7 +43,7 @@ xseg14     tap14 tap15 vss rppd w=1u l=1.2u
 xseg15     tap15 tap16 vss rppd w=1u l=1.2u
 xfoot      tap16 ib vss rppd w=1u l=1.2u
 
-* switch tree, trim3 first
+* switch tree, trim0 at the string and trim3 at the output
 xsw0_0_ln tap0 trim0_b l0_0 vss sg13_lv_nmos w=4u l=0.13u
 xsw0_0_lp tap0 trim0 l0_0 vdd sg13_lv_pmos w=4u l=0.13u
 xsw0_0_hn tap1 trim0 l0_0 vss sg13_lv_nmos w=4u l=0.13u

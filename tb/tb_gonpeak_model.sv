@@ -17,8 +17,9 @@ module tb_gonpeak_model;
   // code 0 and 4 GHz is 2 x 0.5 x 10 x 2 x 1.
   logic       en, clk = 1'b0;
   logic [3:0] trim = 4'd8;
+  real        freq_hz = CENTRE;
   logic       ready;
-  real        idd, envelope;
+  real        idd, envelope, gain_db, nf_db;
 
   int      failures = 0;
   realtime core_rise, settled;
@@ -56,9 +57,12 @@ module tb_gonpeak_model;
     .en       (en),
     .clk      (clk),
     .trim     (trim),
+    .freq_hz  (freq_hz),
     .ready    (ready),
     .idd      (idd),
-    .envelope (envelope)
+    .envelope (envelope),
+    .gain_db  (gain_db),
+    .nf_db    (nf_db)
   );
 
   always #(PERIOD / 2) clk = ~clk;
@@ -68,6 +72,13 @@ module tb_gonpeak_model;
     if (!(measured > expected - tolerance && measured < expected + tolerance)) begin
       failures++;
       $display("FAIL: %s is %g, not %g", message, measured, expected);
+    end
+  endtask
+
+  task automatic check_nan(input real measured, input string message);
+    if (measured == measured) begin
+      failures++;
+      $display("FAIL: %s is %g, not NaN", message, measured);
     end
   endtask
 
@@ -86,6 +97,24 @@ module tb_gonpeak_model;
     // compression in stage 2 alone, tanh at 0.7127 of its saturation
     check_near(dut.p1db_dbm(0, CENTRE), -41.9728, 0.01, "input P1dB");
 
+    // gain and noise outputs, from the declared code and frequency on
+    #0.1 check_near(gain_db, dut.sdd21_db(8, CENTRE), 1e-9, "gain_db at the declared code");
+    check_near(nf_db, dut.noise_figure_db(8, CENTRE), 1e-9, "nf_db at the declared code");
+    trim = 4'd0;
+    #0.1 check_near(gain_db, 26.0206, 1e-3, "gain_db at code 0, 4 GHz");
+    check_near(nf_db, 3.5411, 1e-3, "nf_db at code 0, 4 GHz");
+    freq_hz = 2.0 * CENTRE;
+    #0.1 check_near(gain_db, 22.3798, 1e-3, "gain_db at code 0, 8 GHz");
+    trim = 4'd3;
+    #0.1 check_near(gain_db, 38.0618, 1e-3, "gain_db at code 3, 8 GHz");
+    trim = 4'b1x00;
+    #0.1 check_nan(gain_db, "gain_db at an unknown code");
+    check_nan(nf_db, "nf_db at an unknown code");
+    trim    = 4'd8;
+    freq_hz = 0.0;
+    #0.1 check_nan(gain_db, "gain_db at 0 Hz");
+    freq_hz = CENTRE;
+
     // power states and wake-up
     #1 check_near(idd, 1e-6, 1e-12, "power-down current");
     @(negedge clk) en = 1'b1;
@@ -96,6 +125,21 @@ module tb_gonpeak_model;
     check_near(idd, 2e-2, 1e-12, "active current");
     check_near(settled - core_rise, 22.19, 1.01, "core_en to within 1 dB");
     wait (ready);
+
+    // trim and frequency changes while running
+    #1 check_near(gain_db, dut.sdd21_db(8, CENTRE), 1e-9, "gain_db at the reset code");
+    trim = 4'd0;
+    #0.1 check_near(gain_db, 26.0206, 1e-3, "gain_db after a change to code 0");
+    check_near(nf_db, 3.5411, 1e-3, "nf_db after a change to code 0");
+    trim = 4'd15;
+    #0.1 check_near(gain_db, dut.sdd21_db(15, CENTRE), 1e-9, "gain_db after a change to code 15");
+    check_near(nf_db, dut.noise_figure_db(15, CENTRE), 1e-9, "nf_db after a change to code 15");
+    freq_hz = 2.0 * CENTRE;
+    #0.1 check_near(gain_db, dut.sdd21_db(15, 2.0 * CENTRE), 1e-9, "gain_db after a change to 8 GHz");
+    trim = 4'd3;
+    #0.1 check_near(gain_db, 38.0618, 1e-3, "gain_db after a change to code 3 at 8 GHz");
+    check_near(idd, 2e-2, 1e-12, "active current after the changes");
+    check_near(envelope, 1.0, 1e-3, "envelope after the changes");
     en = 1'b0;
     #2 check_near(idd, 1e-6, 1e-12, "current after power-down");
     check_near(envelope, 0.0, 1e-12, "envelope after power-down");

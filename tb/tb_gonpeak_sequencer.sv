@@ -14,10 +14,16 @@ module tb_gonpeak_sequencer;
   logic clk_gated;
   logic bias_en, core_en, ready;
 
+  // second sequencer, en low from its declaration
+  logic en_declared = 1'b0;
+  logic clk_declared;
+  logic bias_declared, core_declared, ready_declared;
+
   int      failures = 0;
   bit      reset_done = 1'b0;
   realtime en_rise, bias_rise, core_rise, ready_rise;
   realtime last_bias_rise;
+  realtime declared_en_rise, declared_bias_rise, declared_core_rise, declared_ready_rise;
 
   // clock and gate
   always #(PERIOD / 2) clk = ~clk;
@@ -31,11 +37,26 @@ module tb_gonpeak_sequencer;
     .ready   (ready)
   );
 
+  assign clk_declared = clk & en_declared;
+
+  gonpeak_sequencer dut_declared (
+    .clk     (clk_declared),
+    .en      (en_declared),
+    .bias_en (bias_declared),
+    .core_en (core_declared),
+    .ready   (ready_declared)
+  );
+
   // edge times
   always @(posedge en)      en_rise    = $realtime;
   always @(posedge bias_en) bias_rise  = $realtime;
   always @(posedge core_en) core_rise  = $realtime;
   always @(posedge ready)   ready_rise = $realtime;
+
+  always @(posedge en_declared)    declared_en_rise    = $realtime;
+  always @(posedge bias_declared)  declared_bias_rise  = $realtime;
+  always @(posedge core_declared)  declared_core_rise  = $realtime;
+  always @(posedge ready_declared) declared_ready_rise = $realtime;
 
   // unknown outputs
   // Icarus 13 returns 1 from $isunknown on some clean concatenations, so the
@@ -44,6 +65,16 @@ module tb_gonpeak_sequencer;
     if (reset_done && ((^{bias_en, core_en, ready}) === 1'bx)) begin
       failures++;
       $display("FAIL %0t: unknown output %b%b%b", $time, bias_en, core_en, ready);
+    end
+  end
+
+  // The second sequencer gets no event on en before it wakes, so its outputs are
+  // checked from the first clock edge on.
+  always @(bias_declared or core_declared or ready_declared or clk) begin
+    if ($realtime > 0 && ((^{bias_declared, core_declared, ready_declared}) === 1'bx)) begin
+      failures++;
+      $display("FAIL %0t: unknown output %b%b%b with en low from its declaration",
+               $time, bias_declared, core_declared, ready_declared);
     end
   end
 
@@ -99,6 +130,9 @@ module tb_gonpeak_sequencer;
     #1 reset_done = 1'b1;
     #(4 * PERIOD);
     check_outputs(3'b000, "reset");
+    check({bias_declared, core_declared, ready_declared} === 3'b000,
+          $sformatf("reset with en low from its declaration: outputs %b%b%b, expected 000",
+                    bias_declared, core_declared, ready_declared));
 
     // enable while clk is low
     @(negedge clk) #3 en = 1'b1;
@@ -139,6 +173,22 @@ module tb_gonpeak_sequencer;
     // wake once more from a clean power-down
     @(negedge clk) #1 en = 1'b1;
     wake_and_check("second wake");
+
+    // wake the sequencer whose en was low from its declaration
+    @(negedge clk) #2 en_declared = 1'b1;
+    fork
+      wait (ready_declared === 1'b1);
+      #(20 * PERIOD);
+    join_any
+    disable fork;
+    #1;
+    check(ready_declared === 1'b1, "declared en: ready never rose");
+    if (ready_declared === 1'b1) begin
+      check(declared_bias_rise > declared_en_rise && declared_bias_rise - declared_en_rise <= 3 * PERIOD + TOLERANCE,
+            $sformatf("declared en: en to bias_en %0.3f ns", declared_bias_rise - declared_en_rise));
+      check_near(declared_core_rise - declared_bias_rise, 4 * PERIOD, "declared en: bias_en to core_en");
+      check_near(declared_ready_rise - declared_core_rise, 6 * PERIOD, "declared en: core_en to ready");
+    end
 
     $display("failures = %0d", failures);
     if (failures > 0) $fatal(1, "sequencer testbench failed");

@@ -12,7 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure.checks import MeasureError
-from measure.datasheet import lowest_band_corner, netlist_views, views_note, write_table
+from measure.datasheet import extracted_count, lowest_band_corner, netlist_views, views_note, write_table
 from measure.ngspice import read_wrdata
 
 CASES = ROOT / "tests" / "cases"
@@ -75,6 +75,14 @@ def test_views_note():
 def test_views_refuse_garbled(text):
     with pytest.raises(MeasureError):
         netlist_views(text)
+
+
+def test_extracted_count():
+    assert extracted_count((CASES / "netlist_two_extracted.spice").read_text()) == 2
+    assert extracted_count((CASES / "netlist_none_extracted.spice").read_text()) == 0
+    assert extracted_count((CASES / "datasheet_cells.spice").read_text()) == 1
+    with pytest.raises(MeasureError):
+        extracted_count((CASES / "netlist_extracted_garbled.spice").read_text())
 
 
 def test_views_note_refuses():

@@ -228,3 +228,16 @@ def test_noise_split():
 def test_garbled_noise(edit, message):
     with pytest.raises(MeasureError, match=message):
         oppoint.device_totals(oppoint.noise_contributions(edit(NOISE)))
+
+
+def test_copy_error():
+    # 3 x 3.9 mV / sqrt(1 um2) x 8 per volt = 9.36 %
+    sigmas = {("nmos", "delvto"): 3.9e-3, ("pmos", "delvto"): 2.2e-3}
+    assert oppoint.copy_error_pct(sigmas, "nmos", 1.0, 8.0) == pytest.approx(9.36, rel=1e-6)
+    assert oppoint.copy_error_pct(sigmas, "nmos", 4.0, 8.0) == pytest.approx(4.68, rel=1e-6)
+    assert oppoint.copy_error_pct(sigmas, "pmos", 1.0, 8.0) == pytest.approx(5.28, rel=1e-6)
+    for area, ratio in ((0.0, 8.0), (1.0, -8.0), (float("nan"), 8.0)):
+        with pytest.raises(MeasureError):
+            oppoint.copy_error_pct(sigmas, "nmos", area, ratio)
+    with pytest.raises(MeasureError):
+        oppoint.copy_error_pct(sigmas, "nokit", 1.0, 8.0)

@@ -67,3 +67,31 @@ def test_probe_already_a_port_fails():
     text = (CASES / "model_core_flat.spice").read_text().replace("vdd vss\n", "vdd vss mid_p\n", 1)
     with pytest.raises(MeasureError, match="already a port"):
         model.probed_core(text)
+
+
+def test_comments_and_continuations_read_as_cards():
+    text = (CASES / "model_core.spice").read_text().replace(
+        "xstage2 mid_p", "* stage 2\nxstage2 mid_p").replace("wcouple=1u", "wcouple=1u $ inline note")
+    probed = model.probed_core(text)
+    assert "* stage 2" not in probed
+    assert "xpeak2 outp outn vtune pd vdd vss active_inductor\n+ wtune=4u wgyr=8u wcouple=15u\n" in probed
+    assert len(probed.splitlines()) == 7
+
+
+def test_net_named_only_in_a_parameter_fails():
+    text = (CASES / "model_core_flat.spice").read_text().replace("mid_n inn", "stage_n inn").replace(
+        "ng=16\n.ends", "ng=16 tag=mid_n\n.ends")
+    with pytest.raises(MeasureError, match="no net mid_n"):
+        model.probed_core(text)
+
+
+def test_core_with_parameters_fails():
+    text = (CASES / "model_core_flat.spice").read_text().replace("vdd vss\n", "vdd vss wide=2u\n", 1)
+    with pytest.raises(MeasureError, match="takes no parameters"):
+        model.probed_core(text)
+
+
+def test_garbled_card_fails():
+    text = (CASES / "model_core_flat.spice").read_text().replace("w=52u", "w={52u")
+    with pytest.raises(MeasureError, match="cannot be read"):
+        model.probed_core(text)

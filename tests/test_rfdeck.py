@@ -40,6 +40,17 @@ def test_deck_without_control_fails(tmp_path):
         rfdeck.run(tmp_path, "bare", DECK.replace(".control\n", "").replace(".endc\n", ""))
 
 
+@pytest.mark.parametrize("text", [
+    "* " + "-" * 64 + " *\n" + DECK,
+    DECK.replace("* divider\n", ""),
+    "\n" + DECK,
+])
+def test_deck_without_title_fails(tmp_path, text):
+    with pytest.raises(SystemExit, match="title"):
+        rfdeck.run(tmp_path, "untitled", text)
+    assert not (tmp_path / "untitled.sp").exists()
+
+
 def test_failed_run_fails(tmp_path):
     with pytest.raises(SystemExit):
         rfdeck.run(tmp_path, "broken", DECK.replace("vin in 0 dc 1", ".include no_such_file.sp\nvin in 0 dc 1"))

@@ -1,3 +1,4 @@
+* noise of a differential 3 dB pad
 * ---------------------------------------------------------------- *
 * measure_pad_noise.cir  differential 3 dB pad at 85 C             *
 * ---------------------------------------------------------------- *

@@ -1,4 +1,8 @@
 * ideal inductor pair behind coupling capacitors, driven as the oppoint cell runs are
+* ---------------------------------------------------------------- *
+* oppoint_ideal_tank.cir  ideal inductor pair at 4 GHz             *
+* ---------------------------------------------------------------- *
+
 vp  p 0 dc 0 ac 0.5
 vn  n 0 dc 0 ac 0.5 180
 cp  p port_p 1p

@@ -98,16 +98,26 @@ make, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-of
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed stands in `signoff/pending`.
 
-The main job, the typical-corner S-parameters and the wake-up of the whole macro:
+The main job is the typical-corner S-parameters and the wake-up of the whole macro:
 
     make deps main
 
-The tests, which run the pytest suite, print `signoff/pending` and run `signoff run` whole on
-`signoff/gonpeak.toml`:
+The tests run the Icarus benches and the pytest suite, print `signoff/pending`, and run
+`signoff run` on lna_core, output_buffer and the whole macro:
 
     make deps check
 
-`.ci/run` installs what is missing and runs `make check`. Other targets: `make oppoint` prints
+Both commands work on a fresh clone with an empty HOME. `make deps` installs the Python
+packages of requirements.txt with pip, and each target builds the sequencer RTL and draws
+lna_core and output_buffer before it simulates them. The table below gives how long each
+command takes and where its results go.
+
+| Command | Time | Results |
+|---------|------|---------|
+| `make deps main`  | 10 minutes on two cores, most of it the wake transient | build/main/spec: table.md and values.csv, and each bench's deck and log under sparams/typ/ and wake/typ/ |
+| `make deps check` | 21 minutes on 8 cores, clean-clone CI run | the console, and build/signoff/NAME/ for each configuration: report.json, spec/table.md, spec/values.csv and each tool's log |
+
+`.ci/run` installs what is missing and runs `make deps check`. Other targets: `make oppoint` prints
 the operating-point tables (doc/oppoint.txt), `make sequencer-test` and `make model-test` run
 the Icarus benches of the sequencer and the model, `make flow` routes the sequencer and writes
 its netlist in kit cells, and `make layout` draws lna_core and output_buffer into build/layout/. After `make
@@ -118,7 +128,10 @@ touchstone` writes the macro's 4-port S-parameters at each corner's picked code 
 build/touchstone/. Three longer runs stay outside CI and write their records under doc/: `make
 kick-montecarlo` (the kick at codes 0 and 15 over mismatch samples), `make kick-step` (the kick
 at 2 ps against the stability bench's 8 ps, at every corner) and `make crossings` (the short
-benches at crossings of the specification's ranges).
+benches at crossings of the specification's ranges). `make datasheet-area` signs lna_core and
+output_buffer off on fresh layouts and writes their areas into section 7 of doc/datasheet.rst,
+and `make datasheet-trim` writes the trim picker's input from the last `make main` into its
+section 4.
 
 ## 5 Repository
 
