@@ -72,8 +72,9 @@ STAGE1_GM = "xcore.xstage1.xcs_p"
 LOADS = {"xpeak1": (["xcore.xstage1.xfb_p"], ["xcore.xstage1.xcs_p", "xcore.xstage1.xload_p"]),
          "xpeak2": (["xcore.xstage2.xload_p"], [])}
 STAGE1_FEEDBACK = "xcore.xstage1.xfb_p"
-# mirror devices of bias_gen and the DAC replica; repeated instances (xvb_diode1 to 6) form one copy
-BIAS_COPY = re.compile(r"^x(core|stage|ib|vb|vbn|vbg|vbp)_(p_|n_)?(left|right|copy|diode)\d*$")
+# mirror devices of bias_gen and the DAC replica; repeated instances (xvb_diode1 to 6) form one copy.
+# vbg's replica sets a voltage, the followers' gate level, and is left out.
+BIAS_COPY = re.compile(r"^x(core|stage|ib|vb|vbn|vbp)_(p_|n_)?(left|right|copy|diode|feed|mirror)\d*$")
 DAC_REPLICA = "xdac.xreplica"
 INNER = {"sg13_lv_nmos": "nsg13_lv_nmos", "sg13_lv_pmos": "nsg13_lv_pmos", "rppd": "nr1"}
 KIND = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
@@ -678,7 +679,8 @@ def print_copies(corners, results, design, sigmas):
     table([("corner", "<")] + [(f"{label} (%)", ">") for label, _, _ in design.stack[1:]] + [("target (%)", ">"), ("status", "<")], rows)
     print(f"\nEach mirror device of bias_gen, and the DAC replica, with its current error at 3 sigma of the kit's threshold")
     print(f"mismatch (3 K / sqrt(W L) times gm/Id at typ, code {REFERENCE_CODE}). Repeated instances count as one copy of")
-    print(f"their summed area. The target is {COPY_ERROR_PCT} %.\n")
+    print(f"their summed area. The target is {COPY_ERROR_PCT} %. The replica diodes of vbg are not listed, because they set")
+    print("the followers' gate level, not a current. Their 3 sigma offset moves the output level.\n")
     groups = {}
     for path in design.copies:
         groups.setdefault(re.sub(r"\d+$", "", path), []).append(path)

@@ -469,3 +469,354 @@ now fitted as a ratio of a cubic to a quadratic in s, which holds that form exac
 coefficient as a cubic in the code. The misfit is at most 2 % and the model meets the
 transistors within 0.01 to 0.20 dB at every corner (``signoff sim signoff/gonpeak.toml model``
 at each corner, worst at code 13, between the fit codes 12 and 15).
+
+6 Revision after the drawn core
+===============================
+
+The figures in this section come from the schematic unless they name an extracted run.
+Scratch runs are single-device or bias_gen operating points and sparams runs on edited copies
+of the repository, outside it. The architecture's revision (gonpeak architecture, section 10)
+asked for stage currents that hold over the corners, a current-reuse stage 1 and a
+bulk-tied buffer.
+
+6.1 Hand tables before sizing
+-----------------------------
+
+The current budget at typ was set first, so that the macro stays within 36 mW at code 15.
+The table below gives it beside what ``make oppoint`` reads after sizing (per side where a
+block has two halves).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Block
+     - Budget (mA)
+     - make oppoint (mA)
+     - Note
+   * - Stage 1
+     - 6.5
+     - 6.52
+     - current source load kept
+   * - Stage 2
+     - 3.3
+     - 3.30
+     -
+   * - Buffer
+     - 3.6
+     - 3.64
+     - was 3.79
+   * - Active inductors at code 15
+     - 2.0
+     - 1.89
+     - both cells, both sides
+   * - bias_gen and tune_dac
+     - 1.0
+     - 0.90
+     - two references and their copies
+   * - Macro at code 8 and 15
+     - 29.2, 29.8
+     - 29.16, 29.70
+     - 35.0 and 35.6 mW
+
+The buffer's 30 % more current of the plan was to be paid by stage 1's current reuse. Stage 1
+kept its current source (table 6.1.3), so it frees nothing, and the buffer gained only width
+at a lower current density. 30 % more buffer current would have put the macro at about
+38.6 mW at code 15.
+
+The stacks were redone by hand at the typical currents held over the corners, and at 0.9 and
+0.8 of them, from single-device operating points (scratch runs, stage 1 with its 216 um load,
+the buffer with its output at 0.35 V). Margins are VDS less PSP's vdss, in mV. The buffer's
+gate room is vdd - 0.15 V - vbg.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Current, corner
+     - Stage-1 load
+     - Stage-2 common source
+     - Buffer gate room
+     - Buffer sink
+     - Stage-1 VGS (V)
+     - Stage-2 I R_D (V)
+   * - typ current, slow_cold
+     - 47
+     - 181
+     - -67
+     - 174
+     - 0.736
+     - 0.667
+   * - typ current, slow_hot
+     - 22
+     - 149
+     - -9
+     - 116
+     - 0.692
+     - 0.673
+   * - 0.9 of typ, slow_cold
+     - 72
+     - 255
+     - -58
+     - 180
+     - 0.724
+     - 0.601
+   * - 0.9 of typ, slow_hot
+     - 50
+     - 224
+     - 1
+     - 123
+     - 0.678
+     - 0.606
+   * - 0.8 of typ, slow_cold
+     - 98
+     - 331
+     - -49
+     - 187
+     - 0.711
+     - 0.534
+
+Stage 1 fits slow_hot only at 0.9 of its typical current, and slow_cold only near 0.8. The
+buffer's gate does not fit at slow_cold at any of these currents with its output at 0.35 V,
+so the output must sit lower there, as the plan allowed. Stage 2 fits everywhere. The stage
+currents were therefore designed to hold at slow_hot, and to fall at slow_cold, where the
+devices' gm/Id rises at -40 C and recovers part of their gm.
+
+For the current-reuse stage 1, a PMOS at L = 0.13 um was priced at the same current (scratch
+runs, NMOS and PMOS at one current, A1 = 3.5 for the Miller term, pad 150 fF).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 16 18 18 20
+
+   * - Stage 1 per side
+     - gm at typ (mS)
+     - PMOS margin slow_cold (mV)
+     - PMOS margin slow_hot (mV)
+     - Input C at fast_cold (pF)
+   * - 6.23 mA, NMOS 136 um, PMOS source
+     - 49.2
+     -
+     -
+     - 0.544
+   * - 5.0 mA, NMOS 80 um, PMOS 100 um
+     - 57.0
+     - 23
+     - 0
+     - 0.654
+   * - 5.0 mA, NMOS 60 um, PMOS 150 um
+     - 57.9
+     - 29
+     - 3
+     - 0.728
+   * - 5.0 mA, NMOS 50 um, PMOS 200 um
+     - 59.1
+     - 25
+     - -4
+     - 0.828
+   * - 4.0 mA, NMOS 50 um, PMOS 150 um
+     - 49.4
+     - 53
+     - 31
+     - 0.694
+
+No size keeps the PMOS 100 mV from triode at slow_cold and 50 mV at slow_hot, and every size
+adds 0.11 to 0.28 pF to an input budgeted at 0.59 pF. The stage-1 PMOS stays a current source.
+
+6.2 Two references and copies at the stage's own conditions
+-----------------------------------------------------------
+
+bias_gen now has two constant-gm cores. The tune reference keeps the earlier core, with a
+quarter of its resistor in rsil for the inductors' temperature shape, and feeds only ib. The
+stage reference has an rppd resistor alone and feeds vbp, vb, vbn and vbg. A half share of
+rsil in the stage reference was tried as well (scratch sparams): it raised slow_cold's Sdd21
+by 0.3 dB and cost 1.6 dB at slow_hot, so the stages keep rppd alone.
+
+Each copy was then put at the stage's own length, density and drain level. Stage 2's line
+became six repeated 1 um diodes at the stage density (0.78 um2, 9.5 % at 3 sigma), with an
+rppd in their drains that puts them near the stage's drain level. The first vb switch, 8 um,
+dropped 0.18 V at 300 uA and put the PMOS copy in triode at slow_hot, so it is now 32 um. The
+vbp diode got a 17 um rppd between drain and gate, which lowers its VSD towards the load's.
+With vbp near 0.25 V at slow_hot, the first NMOS sink of vbp, a copy of the core at
+L = 0.5 um, ran at 0.19 V against a vdss of 0.24 V and lost 10 % of its current. vbp's sink
+is now a long NMOS mirror (L = 2 um) fed by a PMOS copy of the stage reference. The stage-1
+load was widened from 162 to 216 um at the same current, which gives it 37 mV of margin at
+slow_hot in ``make oppoint`` (73 mV before the supply fix of section 6.3, which raised the
+slow_hot current). A 240 um load gave 45 mV and no better rows (scratch sparams), so 216 um was
+kept, and the load's 50 mV target stays missed.
+
+With 162 um the load's 64 fingers at 3.4 um were too wide for the layout's taps (the drawn-core
+script refused them), so the load is 48 fingers of 4.5 um.
+
+6.3 Supply rejection of both references
+---------------------------------------
+
+From 1.08 to 1.32 V at typ, both references moved by -7 and +6 %, the stage currents by up to
+-15 % and the tune current by -11 and +10 %. A scratch run with an ideal mirror (the right-hand
+NMOS's drain held by a source) showed that the right-hand NMOS's drain conductance causes all
+of it: held at a fixed drain voltage the reference did not move, and with its drain one VSG
+below vdd it moved by -6 and +5 %. Longer devices did not cure it (a grid of NMOS lengths to
+4 um and K to 32 left 2.1 % at best, with 0.1 to 0.12 uA/um), a self-cascode changed nothing,
+and an rppd from the supply into the degeneration node broke the reference at -40 C, as in
+section 4.9.
+
+Each core's right-hand NMOS now has a cascode whose gate comes from a copy into a wide diode
+over a unit diode, so its drain sits near the left diode's level. The tune reference moves by
+-2.5 and +2.1 % and the stage reference by -3.6 and +3.2 % over the supply range (scratch
+bias_gen runs). ib follows the string's foot, which moves with vdd, so it comes through a long
+NMOS mirror (L = 4 um). ``make oppoint`` then gives the stage-2 tune current at code 8 as 141,
+145 and 147 uA at 1.08, 1.20 and 1.32 V at typ (-2.8 and +1.4 % against a 2 % target), and
+the stage-2 inductance at +4.6 and -2.9 % of its 1.2 V value, within 5 %. At slow_cold and
+slow_hot the stage-2 inductance now sits 10.7 and 10.1 % above its value at the tester's
+conditions, where it was 31 and 34 %. The slow corners gained the most: at slow_cold the
+schematic's Sdd21 rose from 13.85 to 15.28 dB and its trimmed ripple fell from 2.22 to 1.55 dB
+(scratch sparams before the final feedback resistor).
+
+The stage reference's PMOS devices and copies first ran at L = 1 um and then 2 um, with the
+cascode. At 2 um the stage reference's gate line carried about 28 pF of copies, and the bias
+took 1.2 us to settle at slow_cold in the startup bench. At 1 um the stage current still
+settled in 170 ns at slow_cold. The stage reference and its copies now run at L = 0.5 um with
+their W/L kept, and the startup bench gives 18 to 65 ns at the five corners. The tune
+reference's PMOS pair went back from 2 um to 1 um for the same reason (240 ns at slow_cold at
+2 um).
+
+The startup bench now times the supply current of bias_gen as well as the DAC replica's
+current, and its held run starts both cores at zero current. The planted start-up fault
+removes the tune reference's start-up circuit and is still caught (1289.6 ns at typ).
+
+6.4 Buffer in isolated wells
+----------------------------
+
+The followers' bulk on vss, with the source near 0.3 V, cost gain to body effect. Each follower
+is now drawn in the kit's isolated p-well (nBuLay under an NWell ring on vdd) with its body on
+its own output, which alone gave 0.67 dB more Sdd21 at slow_hot on the schematic. The two
+followers cannot be interdigitated with their bodies on different nets, so they sit in two
+wells mirrored about the axis. The isolbox is not in the schematic, because signoff then moves
+LVS to the kit's KLayout deck, which reports the isolbox as neither a subcircuit nor a device
+of the kit, and Magic extracts each well only as a body net. In a schematic trial the two
+junctions cost 0.08 dB of buffer gain at typ and 0.10 dB at slow_cold. The replica diodes of
+vbg got the same bulk tie, so vbg follows the follower's VGS, and the output settles at
+0.39 V at typ.
+
+The followers and sinks were widened by 30 % for the plan's current. With the current budget of
+section 6.1, the sinks run at a lower density, which gave them 101 mV of margin at slow_hot and
+113 mV at slow_cold, where the earlier buffer missed both.
+
+6.5 Input match against noise at slow_hot
+-----------------------------------------
+
+At slow_hot the input's real part sits near 60 ohm and its shunt capacitance near 0.3 pF, and
+Sdd11 read -6.50 dB with the 420 ohm feedback resistor. 15 % more stage-1 current made it worse
+(-6.36 dB), because the stage's gain and Miller capacitance rose with it, and cross-coupled
+cap_cmim across the stage-1 Cgd (4 and 6 um square) made it much worse (-5.4 and -3.9 dB), as in
+section 4.7. A feedback rppd cut from 6.4 to 5.6 um long meets Sdd11 at every corner on the
+schematic (-7.15 dB at slow_hot) and costs 0.2 dB of noise figure and 0.5 dB of gain at typ.
+The noise figure at slow_hot is 6.66 dB with it and was 6.41 dB without it. Neither choice
+meets both rows there. The shorter resistor was kept, because it leaves one row missed on the
+schematic in place of two.
+
+6.6 Trim centre and the drawn core
+----------------------------------
+
+On the schematic the tester picked code 0 at typ and at both fast corners, where the ripple
+reached 4.23 dB at fast_cold, because the DAC had been centred on the drawn core. The DAC
+replica was widened from 1.6 to 2.0 um, which puts the schematic's picks at codes 1 to 6. The
+drawn core still shifts the tanks by about eight codes and costs about 3 dB at typ (sparams
+with only lna_core extracted, 13.14 dB against 16.10 dB, and 0.48 dB more for the extracted
+buffer). Its picks are then 11 at typ and 15, the end of the range, at the slow corners. 2.4 and
+1.8 um replicas were tried as well: the extracted typ ripple was 2.09 and 1.89 dB against 1.73
+dB at 2.0 um. Over the eight mismatch samples at typ, the extracted macro gives 11.74 dB of
+Sdd21 and 2.15 dB of ripple at worst, both outside the specification's limits, where the
+earlier design gave 12.21 and 1.76 dB. Both rows stand in signoff/pending until the compact
+drawing of the core (gonpeak architecture, section 10.5).
+
+6.7 Targets on the schematic
+----------------------------
+
+The table below gives the revision's targets at the five corners, from ``signoff sim
+signoff/gonpeak.toml sparams --schematic --corner typ,slow_cold,slow_hot,fast_cold,fast_hot
+--samples 0``, and the same command before the revision for comparison. Stage currents, gm and
+power come from ``make oppoint`` (doc/oppoint.txt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 14 14 14 14 22
+
+   * - Corner
+     - Code
+     - Sdd21 (dB), target 14
+     - Ripple (dB), target 1.5
+     - NF (dB), target 5.4
+     - Sdd11 (dB), target -8
+     - Before the revision
+   * - typ
+     - 3
+     - 16.15
+     - 1.31
+     - 5.19
+     - -9.45
+     - 15.54, 1.63, 4.94, -8.64
+   * - slow_cold
+     - 6
+     - 14.31
+     - 1.63 (missed)
+     - 5.35
+     - -7.70 (missed)
+     - 14.83, 1.74, 4.93, -7.08
+   * - slow_hot
+     - 6
+     - 13.54 (missed)
+     - 1.38
+     - 6.66 (missed)
+     - -7.15 (missed)
+     - 12.99, 1.41, 6.51, -6.54
+   * - fast_cold
+     - 1
+     - 17.22
+     - 1.39
+     - 4.15
+     - -10.13
+     - 14.33, 4.23, 3.81, -7.45
+   * - fast_hot
+     - 1
+     - 16.22
+     - 1.25
+     - 5.31
+     - -9.50
+     - 12.82, 2.95, 5.29, -7.69
+
+Against the specification's limits the schematic now misses only the noise figure at slow_hot.
+Stage-1 gm spreads -23 to +22 % of typ and the stage currents -41 to +57 %, against 10 %
+targets. At slow_hot the stage currents stay within -12 % and stage-1 gm within -15 %. The
+spread left is the constant-gm reference's own: with the cascode its current follows the
+rppd and the devices' temperature (0.65 of typ at slow_cold, 1.45 at fast_hot), and no share
+of rsil met slow_cold and slow_hot together (section 6.2). Power is 35.0 mW at the reset code
+and 35.6 mW at code 15.
+
+The misses and their attempts:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Target missed
+     - Attempts (scratch sparams unless named)
+   * - Sdd21 at slow_hot, 13.54 dB
+     - Copies at the stage's conditions (12.99 to 13.77 dB); the supply fix of section 6.3
+       (14.11 dB with the 6.4 um feedback resistor); 15 % more stage-1 current (13.77 dB); the 5.6 um feedback resistor of section 6.5 costs about 0.5 dB of it.
+   * - Ripple at slow_cold, 1.63 dB
+     - The supply fix (2.22 to 1.55 dB); DAC replicas of 1.8, 2.0 and 2.4 um (1.53 to 1.68 dB);
+       a half share of rsil in the stage reference (2.11 dB).
+   * - Noise figure at slow_hot, 6.66 dB
+     - Stage currents restored at slow_hot (6.51 to 6.41 dB); 15 % more stage-1 current
+       (6.34 dB); a 240 um stage-1 load (6.61 dB); current reuse in stage 1, which no size
+       fits (section 6.1).
+   * - Sdd11 at slow_cold and slow_hot, -7.70 and -7.15 dB
+     - Feedback resistor 5.6 um (-6.50 to -7.15 dB at slow_hot); Cgd neutralisation of 4 and
+       6 um square (-5.4 and -3.9 dB); 15 % more stage-1 current (-6.36 dB).
+   * - Stage currents and stage-1 gm within 10 %
+     - rppd alone and a half share of rsil in the stage reference; cascoded references; a
+       stage reference at L = 0.13 um (scratch bias runs, gm R at slow_hot 0.86 of typ and
+       12 % over supply).
+   * - Stage-1 load margin at slow_hot, 37 mV
+     - Loads of 162, 216 and 240 um (73 mV before the supply fix, 37 and 45 mV after).

@@ -281,3 +281,60 @@ on the schematic with decks of its own. Its figures come from those decks.
      - minor
      - None. A smaller share gives back the slow_cold ripple (design notes, section 4.5).
      - ``make oppoint`` inductance table.
+
+5 Review of the revision after the drawn core
+=============================================
+
+The revision of the stage bias, stage 1 and the buffer (gonpeak architecture, section 10) was
+worked by one reader who had the specification, the plan and the netlists and operating-point
+tables of the time. The five findings below were fixed in the plan before any sizing, and the
+design notes (section 6) give what was built and what each run showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R19
+     - A current-reuse PMOS at L = 0.13 um keeps about 0 mV of margin at slow_hot and under
+       10 mV at slow_cold, and adds about 0.36 pF at the input, where fast_cold at code 8
+       already reads 0.611 pF.
+     - blocker
+     - A hand table of the stack and the input capacitance before sizing. It showed no size
+       that closes both, so the stage-1 PMOS stays a current source.
+     - Design notes, section 6.1 (the table); ``make oppoint`` stage-1 margins and input
+       capacitance; sparams ``sdd11_max_db`` at every corner.
+   * - R20
+     - Restoring the stage currents at slow_cold leaves the buffer's vbg above
+       vdd - 0.15 V and stage 2's common source 45 mV short at slow_hot.
+     - major
+     - The stacks were redone by hand at the new currents, the vbg replica diodes got their
+       bulk on their source as the followers did, and stage 2's copy diode sits at the
+       stage's drain level.
+     - Design notes, section 6.1; ``make oppoint`` buffer gate row and stage-2 margins.
+   * - R21
+     - 30 % more buffer current gives 39.2 mW at code 15 against 37 mW, and the wake bench
+       reads power at the reset code only.
+     - major
+     - A current budget at typ before sizing. Stage 1 kept its current source, so it frees
+       no current, and the buffer gained only what the budget left.
+     - wake ``power_mw`` at typ; supply current at codes 0, 8 and 15 in ``make oppoint``.
+   * - R22
+     - The tune current falls 11 % from 1.2 to 1.08 V at typ, and the stage-2 inductance
+       rises 19 %, which is most of the trimmed ripple at slow_cold.
+     - major
+     - Both references got a cascode on the right-hand NMOS, and ib a long NMOS mirror.
+     - ``make oppoint`` tune current and inductance at typ, 1.08 V and 1.32 V; sparams
+       ``ripple_db`` at every corner.
+   * - R23
+     - A 0.8 x 0.13 um copy diode has 3 sigma of about 29 % in current, which moves both
+       stage-2 halves together.
+     - major
+     - Every copy is sized for 10 % at 3 sigma, from repeated instances, and its current is
+       in the budget.
+     - ``make oppoint`` copy table (section 9); sparams ``sdd21_min_db`` over the mismatch
+       samples.

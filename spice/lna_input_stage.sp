@@ -13,8 +13,8 @@ xcs_p     outp gate_p vss vss sg13_lv_nmos w=136u l=0.13u ng=19  $ 5 mA; wider f
 xcs_n     outn gate_n vss vss sg13_lv_nmos w=136u l=0.13u ng=19
 
 * feedback, sets Rin and the gate bias
-xfb_p     outp gate_p vss rppd w=4u l=6.4u                       $ about 420 ohm for 50 ohm in at this gain
-xfb_n     outn gate_n vss rppd w=4u l=6.4u
+xfb_p     outp gate_p vss rppd w=4u l=5.6u                       $ about 370 ohm, the input real part near 50 ohm at slow_hot
+xfb_n     outn gate_n vss rppd w=4u l=5.6u
 
 * current-source loads from vbp
 xload_p   outp vbp vdd vdd sg13_lv_pmos w=216u l=0.2u ng=48      $ low density keeps saturation at 1.08 V and 85 C

@@ -19,7 +19,7 @@ FIGURES = re.compile(r"^code (\d+) at ([\d.]+) GHz: Sdd21 (-?[\d.]+) dB, NF (-?[
 
 # Sdd21 at code 12 and 4 GHz, as the model bench printed it in the run that wrote the
 # parameter module in tests/cases (model_sdd21_code12_db in its model_run.log)
-CODE12_4GHZ_DB = 12.4988
+CODE12_4GHZ_DB = 14.0300
 
 
 class UsageError(Exception):
