@@ -9,6 +9,11 @@
 * ---------------------------------------------------------------- enable at 20 ns
 venable      enable_source  vss  pwl(0 0 20n 0 20.5n {vdd})
 
+* current tolerance
+* With the default 1 pA the slow_cold run stopped on 'timestep too small' 15 ns after core_en,
+* where every node was smooth. 100 pA is far below the bias currents that the run settles.
+.options abstol=1e-10
+
 * ---------------------------------------------------------------- RF inputs
 * -40 dBm available from 50 ohm is 6.325 mV peak open circuit, per side.
 vtone_p      tone_p  vss  sin(0 6.325m 4G 0 0 0)

@@ -15,8 +15,9 @@ across them that cancels part of the cells' loss (Reja, *Design of Active CMOS M
 Ultra-Wideband Receiver Front-End*, Sections 3.1 and 4.3). A PMOS tune source sets the
 inductor's current, and its gate voltage vtune comes from a 4-bit rppd string DAC. A production
 test picks the code that levels the band edges. A source-follower buffer drives the mixer's
-transconductors. A constant-gm bias and a 32 MHz sequencer wake the macro from a microamp
-power-down.
+transconductors. The follower sits in an isolated p-well with its body on its output. Two
+cascoded constant-gm references, one for the stages and one for the tune current, and a 32 MHz
+sequencer wake the macro from a microamp power-down.
 
 The block diagram below shows the signal path and the blocks that serve it. lna_core is the
 drawn and extracted part of the macro.
@@ -31,11 +32,10 @@ drawn and extracted part of the macro.
                        [active_inductor]     [active_inductor]
                        \___________ lna_core (drawn) ____________/
    en, clk --> and2 clock gate --> gonpeak_sequencer --> bias_en, core_en, ready
-               bias_gen (constant gm, start-up, headers, clamps) --> vbp vb vbg vbn ib_dac pd
+               bias_gen (two constant-gm cores, start-up, headers, clamps) --> vbp vb vbg vbn ib_dac pd
 
 The blocks are listed below with their supply current at typ (1.2 V, 27 C, reset code), from
-the operating points of the model bench (``signoff sim signoff/gonpeak.toml model --corner
-typ``, lna_core and output_buffer extracted).
+the operating points of ``make oppoint`` on the schematic (doc/oppoint.txt).
 
 .. list-table::
    :header-rows: 1
@@ -47,7 +47,7 @@ typ``, lna_core and output_buffer extracted).
    * - lna_input_stage
      - per side: cap_cmim input coupling, NMOS common source, rppd feedback resistor, PMOS
        current-source load
-     - 21.73, the four blocks of lna_core together
+     - 20.99, the four blocks of lna_core together
    * - active_inductor
      - per side: cap_cmim coupling, PMOS tune source, common-gate and common-source NMOS;
        PMOS cross pair with AC-coupled gates; a half-cell replica for the common-gate bias
@@ -56,14 +56,16 @@ typ``, lna_core and output_buffer extracted).
      - per side: cap_cmim coupling, rppd gate bias, NMOS common source, rppd load
      -
    * - output_buffer
-     - per side: cap_cmim coupling, rppd gate bias, NMOS follower and NMOS sink
-     - 7.58
+     - per side: cap_cmim coupling, rppd gate bias, NMOS follower in an isolated p-well with
+       its body on its output, NMOS sink
+     - 7.28
    * - bias_gen
-     - constant-gm core (rppd and rsil), start-up, PMOS headers, clamps on every bias line
-     - 0.29
+     - stage reference (rppd) and tune reference (rppd and rsil), each cascoded and with its
+       own start-up, copies at each stage's density, PMOS headers, clamps on every bias line
+     - 0.90 with tune_dac
    * - tune_dac
      - replica of the tune source at its own VSD, 16-segment rppd string, switch tree
-     - 0.07
+     -
    * - gonpeak_sequencer
      - synchroniser and counter in kit cells, routed by the kit's OpenROAD flow
      - leakage only
@@ -165,113 +167,114 @@ and stands in signoff/pending (section 10).
      - Limit
      - Status
    * - Sdd21, 3.1 to 4.8 GHz, trimmed code (dB)
-     - 12.68
-     - 8.62
-     - 13.88
+     - 12.49
+     - 9.27
+     - 13.72
      - slow_hot
      - at least 12
      - open
    * - Sdd21 over 8 mismatch samples at typ (dB)
      -
-     - 12.21
-     - 12.70
+     - 11.89
+     - 12.74
      - sample 2
      - at least 12
-     - met
+     - open
    * - Gain ripple after trim (dB)
-     - 1.61
-     - 1.46
-     - 2.79
+     - 1.96
+     - 1.67
+     - 2.89
      - slow_cold
      - at most 2
      - open
    * - Gain ripple over 8 mismatch samples (dB)
      -
-     - 1.54
-     - 1.76
-     - sample 4
+     - 1.74
+     - 2.11
+     - sample 3
      - at most 2
-     - met
+     - open
    * - Noise figure at 4.8 GHz, from .noise (dB)
-     - 5.55
-     - 4.09
-     - 7.45
+     - 5.93
+     - 4.68
+     - 7.57
      - slow_hot
      - at most 6
      - open
    * - Sdd11, 3.1 to 4.8 GHz (dB)
-     - -7.19
-     - -8.97
-     - -5.48
+     - -7.85
+     - -9.46
+     - -6.03
      - slow_hot
      - at most -7
      - open
    * - Mixed-mode Rollett K, 0.1 to 20 GHz, every code
-     - 80.5
-     - 60.9
-     - 118.5
+     - 64.7
+     - 51.8
+     - 94.7
      - fast_cold
      - at least 1
      - met
    * - Kicked transient, late to early peak, every code
-     - 0.0036
-     - 0.0029
-     - 0.0037
+     - 0.0026
+     - 0.0018
+     - 0.0034
      - slow_cold
      - at most 0.1
      - met
    * - Bias start-up (ns)
-     - 17.3
-     - 9.3
-     - 64.1
+     - 20.1
+     - 17.1
+     - 64.6
      - slow_cold
      - at most 100
      - met
    * - Tone gain after wake-up, reset code (dB)
-     - 13.86
-     - 10.38
-     - 13.93
-     - slow_hot
+     - 14.00
+     - 10.78
+     - 15.39
+     - slow_cold
      - at least 12
      - open
    * - Wake-up, en to within 1 dB of settled (ns)
-     - 274.7
-     - 273.5
-     - 386.2
+     - 297.7
+     - 235.5
+     - 413.0
      - slow_cold
      - at most 500
      - met
    * - Power-down supply current, fast_hot, clock running (uA)
      -
      -
-     - 1.51
+     - 1.82
      - fast_hot
      - at most 2
      - met
    * - Active power after ready (mW)
-     - 35.57
-     - 20.26
-     - 57.30
+     - 34.90
+     - 19.61
+     - 57.22
      - typ only
      - at most 37
      - met
    * - Sdd21, trimmed code, typ only (dB)
-     - 12.68
+     - 12.49
      -
      -
      -
      - at least 15
      - stretch, missed
    * - Input 1 dB compression, from the model (dBm)
-     - -19.80
-     - -22.58
-     - -12.92
+     - -21.17
+     - -22.43
+     - -19.09
      - slow_cold
      - at least -22
      - stretch, missed
 
 The active power is held to its limit at typ only. The other corners are given for
-information, and fast_hot draws the most because the constant-gm bias follows supply.
+information, and fast_hot draws the most because the constant-gm references follow temperature
+and process.
 
 4 Trim
 ======
@@ -290,7 +293,7 @@ corner from the last ``make main`` into this section.
 .. trim input begin
 
 The table below gives the picker's input from the sparams run at typ in ``make main`` (extracted
-lna_core, output_buffer, other blocks schematic), where it picked code 7.
+lna_core, output_buffer, other blocks schematic), where it picked code 12.
 
 .. list-table::
    :header-rows: 1
@@ -301,37 +304,37 @@ lna_core, output_buffer, other blocks schematic), where it picked code 7.
      - Code
      - Edge difference (dB)
    * - 0
-     - -4.11
+     - -5.16
      - 8
-     - 0.72
+     - -2.68
    * - 1
-     - -3.74
+     - -5.07
      - 9
-     - 1.48
+     - -2.05
    * - 2
-     - -3.29
+     - -4.93
      - 10
-     - 2.23
+     - -1.36
    * - 3
-     - -2.76
+     - -4.73
      - 11
-     - 2.95
+     - -0.64
    * - 4
-     - -2.16
+     - -4.47
      - 12
-     - 3.64
+     - 0.11
    * - 5
-     - -1.50
+     - -4.14
      - 13
-     - 4.28
+     - 0.88
    * - 6
-     - -0.79
+     - -3.73
      - 14
-     - 4.87
+     - 1.63
    * - 7
-     - -0.04
+     - -3.24
      - 15
-     - 5.41
+     - 2.38
 
 .. trim input end
 
@@ -348,34 +351,36 @@ reset code 8) and after it, from the clean-clone CI run.
      - Ripple after trim (dB)
      - Sdd21 minimum (dB)
    * - typ
-     - 7
-     - 1.88
-     - 1.61
-     - 12.68
+     - 12
+     - 3.00
+     - 1.96
+     - 12.49
    * - slow_cold
-     - 12
-     - 4.18
-     - 2.79
-     - 10.45
+     - 15
+     - 5.47
+     - 2.89
+     - 9.81
    * - slow_hot
-     - 12
-     - 3.73
-     - 2.57
-     - 8.62
+     - 15
+     - 4.39
+     - 2.26
+     - 9.27
    * - fast_cold
-     - 3
-     - 6.83
-     - 2.59
-     - 13.88
+     - 8
+     - 1.81
+     - 2.14
+     - 13.72
    * - fast_hot
-     - 3
-     - 3.63
-     - 1.46
-     - 12.35
+     - 8
+     - 1.44
+     - 1.67
+     - 13.03
 
-The trim levels the band edges at 1.2 V and 27 C. At the slow corners the band then tilts at
-1.08 V and its top stays short of 12 dB at every code, as Figure 2 shows, because the
-stages' own roll-off, not the tank, sets the gain at 4.8 GHz there.
+The trim levels the band edges at 1.2 V and 27 C. The drawn core's wiring lowers both tanks
+by about nine codes against the schematic, on which the tester picks codes 1 to 6. The slow
+corners therefore pick code 15, the end of the range, and keep some tilt, and their band stays
+short of 12 dB, as Figure 2 shows. On the schematic alone Sdd21 is 16.15 dB at typ and
+13.54 dB at slow_hot (design notes, section 6.7).
 
 Figure 1 shows Sdd21 over frequency at every code at typ, and Figure 2 at slow_hot, the corner
 with the lowest in-band Sdd21 at its picked code. Figure 3 shows Sdd11 and Figure 4 the noise
@@ -436,14 +441,14 @@ settled amplitude. The timing below comes from the clean-clone CI run.
      - 355.5
      -
    * - output within 1 dB of settled (ns)
-     - 274.7
-     - 386.2
-     - 320.2
+     - 297.7
+     - 413.0
+     - 325.0
      - at most 500
 
-The output settles before ready at typ and slow_hot. At slow_cold it settles 31 ns after ready,
+The output settles before ready at typ and slow_hot. At slow_cold it settles 58 ns after ready,
 because the bias and the tune DAC start slowest there. A system that needs the full gain at
-ready must wait about 35 ns more at the cold end.
+ready must wait about 60 ns more at the cold end.
 
 .. figure:: wake_typ.png
 
@@ -458,9 +463,10 @@ stability bench computes the mixed-mode Rollett K of the whole macro from a 4-po
 to 20 GHz at all 16 codes, and kicks stage 1's positive output with a 100 ps, 50 uA current
 pulse at each code (trapezoidal integration in 8 ps steps), then compares the output peak 18 to
 20 ns after the kick with the peak in the first 2 ns. Figure 6 shows K at every code at typ and the least over the codes at each
-corner. The least K over every code, corner and frequency is 60.9 (fast_cold), and the worst
-kick ratio is 0.0037 (slow_cold) against a limit of 0.1, from the clean-clone CI run. The kick
-was also run over 30 mismatch samples at codes 0 and 15 (section 9).
+corner. The least K over every code, corner and frequency is 51.8 (fast_cold), and the worst
+kick ratio is 0.0034 (slow_cold) against a limit of 0.1, from the clean-clone CI run. The kick
+was also run over 30 mismatch samples at codes 0 and 15 on the previous revision of the bias
+(section 9), and was not rerun on this one.
 
 .. figure:: rollett_k.png
 
@@ -475,8 +481,10 @@ with every size read from the schematic. Both halves mirror about the core's axi
 cross-coupled pair is a 2 x 2 common-centroid quad with dummies, and the stage devices are
 interdigitated. ``signoff run signoff/lna_core.toml`` finds no DRC error, matches LVS, and
 meets the core's gain row (at least 10 dB at 4 GHz into the buffer) at typ, slow_cold and
-fast_hot. The output buffer is drawn by layout/output_buffer.py on the same PCell module, with
-interdigitated followers and sinks and 4 um output tracks. ``signoff run
+fast_hot. The output buffer is drawn by layout/output_buffer.py on the same PCell module. Each
+follower sits in its own isolated p-well (nBuLay under an NWell ring on vdd) with its body on
+its output, the two wells mirrored about the axis, and the sinks are interdigitated, with 4 um
+output tracks. ``signoff run
 signoff/output_buffer.toml`` finds no DRC error, matches LVS, and meets the buffer's own gain
 row (at least -6 dB into the mixer and a 50 ohm port) at the same three corners. Both drawn
 cells are extracted in every RF row of section 3, and the sparams bench counts them in its own
@@ -498,11 +506,11 @@ The table below gives the area of each drawn cell from its own sign-off run.
    * - lna_core
      - 70,770
      - PASS
-     - 964683110c3152b7
+     - cdd0e96dc809ffd8
    * - output_buffer
      - 12,312
      - PASS
-     - 9bd04d431e9b2172
+     - 03b752054331563e
 
 The areas were copied by ``make datasheet-area`` from the report.json of ``signoff run
 signoff/lna_core.toml`` and ``signoff run signoff/output_buffer.toml`` (signoff 1.6c), run on
@@ -704,7 +712,7 @@ blocks included) at each corner's picked code into build/touchstone/.
 ==============
 
 Every landing runs ``.ci/run`` on a clean clone. It builds the sequencer and the layouts from
-source and runs ``make check``: the pytest suite (495 tests of the measurement scripts,
+source and runs ``make deps check``: the pytest suite (567 tests of the measurement scripts,
 the code picker, the model's fits, the layout reader and the flow's netlist writer), the Icarus
 benches of the sequencer and the model, and ``signoff run`` whole on each configuration. The
 table below lists what the sign-off runs.
@@ -735,7 +743,8 @@ wake transients are the longest single runs, about 10 minutes each, so the decks
 stability and model benches run side by side yield the processor to them (design notes,
 section 3.4).
 
-Three longer runs are kept outside CI, and their records are under doc/. ``make
+Three longer runs are kept outside CI, and their records are under doc/. They were run on the
+previous revision of the bias, stage 1 and the buffer, and not rerun on this one. ``make
 kick-montecarlo SAMPLES=30`` ran the kick over 30 fixed-seed mismatch samples at typ at codes 0
 and 15 (doc/kick_montecarlo.txt). The worst ratio is 0.0043 (code 15, seed 1012) against 0.1.
 ``make kick-step`` ran the kick at codes 0 and 15 at every corner at 2 ps and at the stability
@@ -762,7 +771,10 @@ linearity beyond the model's 1 dB compression point was not simulated.
 
 The rows below still miss their limits and stand in signoff/pending with their best figures.
 Each was attempted at least three times, and the attempts are recorded in the design notes
-(doc/design_notes.rst, sections 4.7 to 4.9).
+(doc/design_notes.rst, sections 4.7 to 4.9 and 6.7). On the schematic alone only the noise
+figure at slow_hot misses its limit. The drawn core, still on its first floorplan, lowers the
+tanks by about nine codes and costs about 3 dB, and its compact redrawing is planned (gonpeak
+architecture, section 10.5).
 
 .. list-table::
    :header-rows: 1
@@ -771,26 +783,28 @@ Each was attempted at least three times, and the attempts are recorded in the de
    * - Row
      - Figure and reason
    * - Sdd21
-     - 8.62 dB at slow_hot and 10.45 dB at slow_cold, against 12. At the slow process and
-       1.08 V the top of the band is set by the stages' own roll-off, and no code lifts it. The
-       drawn wiring costs about 3.4 dB against the schematic, which met the row (12.65 dB at
-       slow_hot).
+     - 9.27 dB at slow_hot and 9.81 dB at slow_cold, against 12. The slow corners pick code 15,
+       the end of the range, on the drawn core. The schematic gives 13.54 dB at slow_hot.
+   * - Sdd21 over the mismatch samples
+     - 11.89 dB at worst (typ sample 2), with 12.49 dB at the nominal typ. It was 12.21 dB
+       before this revision, whose DAC is centred on the schematic.
    * - Gain ripple
-     - 2.57 to 2.79 dB at slow_hot, fast_cold and slow_cold. The code picked at 1.2 V and
-       27 C tilts at the corner's supply and temperature. A self-cascoded reference met the row
-       at every corner in an attempt, but its start-up took 1.3 us.
+     - 2.89 dB at slow_cold, 2.26 dB at slow_hot and 2.14 dB at fast_cold, with the picks at or
+       near the end of the range on the drawn core. The schematic gives 1.63 dB at worst.
+   * - Gain ripple over the mismatch samples
+     - 2.11 dB at worst (typ sample 3).
    * - Noise figure
-     - 7.45 dB at slow_hot. The stage-1 device and its PMOS load carry the excess noise at 85 C
-       and 1.08 V.
+     - 7.57 dB at slow_hot. The schematic gives 6.66 dB there, because the input match and the
+       noise figure trade against each other at 85 C and 1.08 V (design notes, section 6.5).
    * - Sdd11
-     - -5.48 dB at slow_hot and -5.78 dB at slow_cold. Stage-1 gm falls by 22 % at the slow
-       corners, so the input resistance rises.
+     - -6.03 dB at slow_hot and -6.22 dB at slow_cold. The schematic meets the row at every
+       corner (-7.15 dB at worst).
    * - Tone gain after wake-up
-     - 10.38 dB at slow_hot, 11.37 dB at fast_hot and 11.91 dB at slow_cold, following the Sdd21
-       shortfall.
+     - 10.78 dB at slow_cold and 10.83 dB at slow_hot, following the Sdd21 shortfall.
 
-Four design targets of the project's own, from ``make oppoint`` on the schematic, also stand
-open: the saturation margin of the inductors' replica and common-gate devices, the tracking of
-the stage-2 inductance with supply and temperature (within 5 %), the stage-1 gm spread (within
-10 %) and the inductors' lift of the band top (2 dB). The design notes give the attempts and
-why three of them are out of reach in this design.
+Design targets of the project's own, from ``make oppoint`` on the schematic, also stand open:
+the saturation margin of the inductors' replica and common-gate devices and of the stage-1 load
+at slow_hot, the tracking of the stage-2 inductance over temperature (within 5 %), the stage
+currents and stage-1 gm over the corners (within 10 %), the inductors' lift of the band top
+(2 dB), the revision's schematic targets of design notes section 6.7, and the stage-1 current
+reuse, which no size fits.

@@ -820,3 +820,69 @@ The misses and their attempts:
        12 % over supply).
    * - Stage-1 load margin at slow_hot, 37 mV
      - Loads of 162, 216 and 240 um (73 mV before the supply fix, 37 and 45 mV after).
+
+6.8 Extracted figures of the revision
+-------------------------------------
+
+The table below gives the RF and tone-gain rows with lna_core and the output buffer extracted,
+from a clean-clone ``.ci/run`` of this revision (sparams) and from ``signoff sim
+signoff/gonpeak.toml wake`` at the five corners (tone gain), both on the drawn layouts that
+``make layout`` writes from spice/.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 16 14 14 14 16
+
+   * - Corner
+     - Code
+     - Sdd21 (dB)
+     - Ripple (dB)
+     - NF (dB)
+     - Sdd11 (dB)
+     - Tone gain (dB)
+   * - typ
+     - 12
+     - 12.49
+     - 1.96
+     - 5.93
+     - -7.85
+     - 14.00
+   * - slow_cold
+     - 15
+     - 9.81
+     - 2.89
+     - 6.23
+     - -6.22
+     - 10.78
+   * - slow_hot
+     - 15
+     - 9.27
+     - 2.26
+     - 7.57
+     - -6.03
+     - 10.83
+   * - fast_cold
+     - 8
+     - 13.72
+     - 2.14
+     - 4.68
+     - -9.46
+     - 15.39
+   * - fast_hot
+     - 8
+     - 13.03
+     - 1.67
+     - 5.89
+     - -8.95
+     - 14.29
+
+6.9 Wake transient stopping at slow_cold
+----------------------------------------
+
+With the cascoded references, the wake bench at slow_cold stopped on 'timestep too small' at
+203.5 ns, 15 ns after core_en, with 'trouble with node vground#branch'. Every bias node was
+smooth there, and a smaller vb or vbp switch made the run pass or fail by chance, so the cause
+is numerical. The wake deck now sets abstol to 100 pA, far below the bias currents that the run
+settles. All five corners then complete (wake-up 235.5 to 413.0 ns). A 5 ps step limit and a
+1 Tohm shunt on every node also passed, and were not kept because the first doubles the run's
+time and the second adds elements to every node.

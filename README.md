@@ -6,8 +6,8 @@ pseudo-differential common-source stages carry the gain, and each stage is peake
 Q-enhanced active inductor in place of a spiral: a differential pair of two-transistor
 gyrator-C cells (common gate and common source) with a cross-coupled PMOS pair across them,
 tuned by Vtune on the gate of its PMOS tune source. A 4-bit rppd string DAC sets Vtune, and a production test picks the code that
-levels the band edges. A constant-gm bias and a 32 MHz sequencer wake the macro from a
-microamp power-down.
+levels the band edges. Two cascoded constant-gm references, one for the stages and one for the
+tune current, and a 32 MHz sequencer wake the macro from a microamp power-down.
 
 ## 1 Block diagram
 
@@ -20,7 +20,7 @@ microamp power-down.
                       [active_inductor]    [active_inductor]
                       \__________ lna_core ____________/
  en, clk --> and2 clock gate --> gonpeak_sequencer --> bias_en, core_en, ready
-             bias_gen (constant gm, start-up, headers, clamps) --> vbp vb vbg vbn ib_dac pd
+             bias_gen (two constant-gm cores, start-up, headers, clamps) --> vbp vb vbg vbn ib_dac pd
 ```
 
 Each block is one hand-written SPICE subcircuit under `spice/`. The sequencer is
@@ -38,35 +38,38 @@ the row is furthest from its limit.
 
 | Row | Limit | typ | Worst | At | Status |
 |-----|-------|-----|-------|----|--------|
-| Sdd21, 3.1 to 4.8 GHz, trimmed code (dB)        | at least 12  | 12.68 | 8.62  | slow_hot     | pending |
-| Ripple after trim (dB)                          | at most 2    | 1.61  | 2.79  | slow_cold    | pending |
-| Ripple at the reset code, before trim (dB)      | reported     | 1.88  | 6.83  | fast_cold    | stretch |
-| Sdd21, trimmed code, typ only (dB)              | at least 15  | 12.68 |       |              | stretch, missed |
-| Noise figure at 4.8 GHz (dB)                    | at most 6    | 5.55  | 7.45  | slow_hot     | pending |
-| Sdd11, 3.1 to 4.8 GHz (dB)                      | at most -7   | -7.19 | -5.48 | slow_hot     | pending |
-| Sdd21 over 8 mismatch samples (dB)              | at least 12  | 12.68 | 12.21 | typ sample 2 | met |
-| Ripple over 8 mismatch samples (dB)             | at most 2    | 1.61  | 1.76  | typ sample 4 | met |
-| Mixed-mode Rollett K, 0.1 to 20 GHz             | at least 1   | 80.5  | 60.9  | fast_cold    | met |
-| Kick decay, late to early peak                  | at most 0.1  | 0.0036 | 0.0037 | slow_cold | met |
-| Bias start-up (ns)                              | at most 100  | 17.3  | 64.1  | slow_cold    | met |
-| Whole-circuit tone gain, typ only (dB)          | at least 12  | 13.86 |       |              | met |
-| Whole-circuit tone gain (dB)                    | at least 12  | 13.86 | 10.38 | slow_hot     | pending |
-| Wake-up (ns)                                    | at most 500  | 274.7 | 386.2 | slow_cold    | met |
-| Power-down current, fast_hot (uA)               | at most 2    |       | 1.51  | fast_hot     | met |
-| Active power, typ (mW)                          | at most 37   | 35.57 |       |              | met |
-| Model against transistors, 4 GHz, 16 codes (dB) | at most 1    | 0.03  | 0.12  | fast_cold    | met |
-| Input 1 dB compression, from the model (dBm)    | at least -22 | -19.8 | -22.6 | slow_cold    | stretch, missed |
+| Sdd21, 3.1 to 4.8 GHz, trimmed code (dB)        | at least 12  | 12.49 | 9.27  | slow_hot     | pending |
+| Ripple after trim (dB)                          | at most 2    | 1.96  | 2.89  | slow_cold    | pending |
+| Ripple at the reset code, before trim (dB)      | reported     | 3.00  | 5.47  | slow_cold    | stretch |
+| Sdd21, trimmed code, typ only (dB)              | at least 15  | 12.49 |       |              | stretch, missed |
+| Noise figure at 4.8 GHz (dB)                    | at most 6    | 5.93  | 7.57  | slow_hot     | pending |
+| Sdd11, 3.1 to 4.8 GHz (dB)                      | at most -7   | -7.85 | -6.03 | slow_hot     | pending |
+| Sdd21 over 8 mismatch samples (dB)              | at least 12  | 12.49 | 11.89 | typ sample 2 | pending |
+| Ripple over 8 mismatch samples (dB)             | at most 2    | 1.96  | 2.11  | typ sample 3 | pending |
+| Mixed-mode Rollett K, 0.1 to 20 GHz             | at least 1   | 64.7  | 51.8  | fast_cold    | met |
+| Kick decay, late to early peak                  | at most 0.1  | 0.0026 | 0.0034 | slow_cold | met |
+| Bias start-up (ns)                              | at most 100  | 20.1  | 64.6  | slow_cold    | met |
+| Whole-circuit tone gain, typ only (dB)          | at least 12  | 14.00 |       |              | met |
+| Whole-circuit tone gain (dB)                    | at least 12  | 14.00 | 10.78 | slow_cold    | pending |
+| Wake-up (ns)                                    | at most 500  | 297.7 | 413.0 | slow_cold    | met |
+| Power-down current, fast_hot (uA)               | at most 2    |       | 1.82  | fast_hot     | met |
+| Active power, typ (mW)                          | at most 37   | 34.90 |       |              | met |
+| Model against transistors, 4 GHz, 16 codes (dB) | at most 1    | 0.02  | 0.05  | fast_cold    | met |
+| Input 1 dB compression, from the model (dBm)    | at least -22 | -21.2 | -22.4 | slow_cold    | stretch, missed |
 | Sequencer bench failures                        | 0            | 0     |       |              | met |
 | Routed sequencer violations                     | 0            | 0     |       |              | met |
 | Sequencer setup and hold slack (ns)             | at least 0   | 1.63, 0.10 |  |              | met |
 
-On the schematic alone the same macro gave 16.03 dB of Sdd21 at typ and 12.65 dB at slow_hot,
-and met every Sdd21 row. The drawn core and buffer cost about 3.4 dB (doc/design_notes.rst,
-section 4.8). `signoff run signoff/lna_core.toml` and `signoff run signoff/output_buffer.toml`
-sign the two drawn cells off on their own: zero DRC errors, an LVS match, 70,770 and 12,303
-um2, and each cell's gain row met at typ, slow_cold and fast_hot. Every planted fault is
-caught: startup_removed, trim_bits_reversed and synchroniser_bypassed in the macro, and one
-layout fault in each drawn cell.
+On the schematic alone the same macro gives 16.15 dB of Sdd21 at typ and 13.54 dB at slow_hot,
+and meets every limit but the noise figure at slow_hot (6.66 dB). The drawn core, still on its
+first floorplan, lowers both tanks by about nine codes and costs about 3.5 dB with the buffer
+(doc/design_notes.rst, sections 4.8 and 6.6), so the slow corners pick the last code and the two
+mismatch rows, met before this revision, stand in `signoff/pending` until the core is redrawn.
+`signoff run signoff/lna_core.toml` and `signoff run signoff/output_buffer.toml` sign the two
+drawn cells off on their own: zero DRC errors, an LVS match, 70,770 and 12,312 um2, and each
+cell's gain row met at typ, slow_cold and fast_hot. Every planted fault is caught:
+startup_removed, trim_bits_reversed and synchroniser_bypassed in the macro, and one layout fault
+in each drawn cell.
 
 The transient tone gain is taken against half the source's open-circuit voltage, as Sdd21 is.
 The RF benches use ngspice's own `.sp` analysis with the kit's models for the 4-port, and
