@@ -559,51 +559,51 @@ wake-up and ready times from the wake bench.
      - Current transistors (mA)
      - Wake-up model / transistors (ns)
    * - typ
-     - 0.031
-     - 5.62
-     - 5.61
-     - 29.67
-     - 29.64
-     - 247 / 275
+     - 0.019
+     - 5.72
+     - 5.72
+     - 29.11
+     - 29.08
+     - 254 / 298
    * - slow_cold
      - 0.014
-     - 5.56
-     - 5.56
-     - 18.92
-     - 18.76
-     - 270 / 386
+     - 5.92
+     - 5.92
+     - 18.34
+     - 18.16
+     - 273 / 413
    * - slow_hot
-     - 0.011
-     - 7.27
-     - 7.27
-     - 23.86
-     - 23.80
-     - 251 / 320
+     - 0.014
+     - 7.22
+     - 7.21
+     - 26.57
+     - 26.52
+     - 255 / 325
    * - fast_cold
-     - 0.117
-     - 4.50
-     - 4.49
-     - 35.04
-     - 35.04
-     - 237 / 300
+     - 0.054
+     - 4.69
+     - 4.68
+     - 30.02
+     - 30.02
+     - 242 / 264
    * - fast_hot
-     - 0.083
-     - 6.09
-     - 6.09
-     - 43.42
-     - 43.41
-     - 229 / 274
+     - 0.046
+     - 5.90
+     - 5.89
+     - 43.35
+     - 43.35
+     - 235 / 236
 
-The power-down current at fast_hot is 1.507 uA in the model, from the operating points of the
-analog blocks and the logic, and 1.509 uA in the pdown bench with the clock running. The model
+The power-down current at fast_hot is 1.821 uA in the model, from the operating points of the
+analog blocks and the logic, and 1.823 uA in the pdown bench with the clock running. The model
 asserts ready at the same clock edge as the transistors, 355 ns after en.
 
-The model's wake-up is 28 to 116 ns earlier than the transistors' (the widest gap at
+The model's wake-up is 1 to 140 ns earlier than the transistors' (the widest gap at
 slow_cold), because its settling comes from the small-signal time constants of the bias lines
 and couplings and leaves out the large-signal start of the constant-gm core and the slewing of
 the coupling capacitors. A system simulation should therefore take the output as valid from
 ready, which the model asserts at the same clock edge as the transistors, and at slow_cold from
-35 ns after it.
+60 ns after it.
 
 To simulate the macro in a system, compile rtl/gonpeak_model.sv and rtl/gonpeak_sequencer.sv
 with one corner's parameter module. ``make signoff`` followed by ``make model-report`` copies
@@ -737,8 +737,8 @@ table below lists what the sign-off runs.
        against the one just built; and the planted faults startup_removed,
        trim_bits_reversed and synchroniser_bypassed
 
-The clean-clone run took 21 minutes on 8 cores (1252 s, 154 CPU minutes), within the target of
-30 minutes: 17 minutes for the rows of the macro and 3 for its three planted faults. The five
+The clean-clone run took 29 minutes on 8 cores (1719 s, 217 CPU minutes), within the target of
+30 minutes: 23 minutes for the rows of the macro and 4 for its three planted faults. The five
 wake transients are the longest single runs, about 10 minutes each, so the decks that the
 stability and model benches run side by side yield the processor to them (design notes,
 section 3.4).

@@ -886,3 +886,11 @@ is numerical. The wake deck now sets abstol to 100 pA, far below the bias curren
 settles. All five corners then complete (wake-up 235.5 to 413.0 ns). A 5 ps step limit and a
 1 Tohm shunt on every node also passed, and were not kept because the first doubles the run's
 time and the second adds elements to every node.
+
+6.10 CI time of the revision
+----------------------------
+
+The clean-clone ``.ci/run`` of this revision took 1719 s (217 CPU minutes) on 8 cores, within
+the 30-minute target but up from 1252 s. The macro's rows took 1388 s against 996 s and the
+planted faults 255 s against 168 s. The runs were not timed bench by bench, so the share of
+the larger bias_gen and of the wake deck's tighter current tolerance in the rise is not known.

@@ -31,7 +31,7 @@ whose parameters are fitted to block simulations at each corner.
 
 doc/datasheet.rst is the macro's datasheet. The table below gives each row of the
 specification from one `signoff run signoff/gonpeak.toml` on a clean clone (`.ci/run` with an
-empty HOME, 21 minutes and 154 CPU minutes on 8 cores, within the 30-minute target). lna_core and output_buffer are simulated from their extracted layouts
+empty HOME, 29 minutes and 217 CPU minutes on 8 cores, within the 30-minute target). lna_core and output_buffer are simulated from their extracted layouts
 (capacitance only), and bias_gen, tune_dac and the logic cells from their schematics. The model
 rows come from the real-number model fitted at each corner. The worst corner is the one where
 the row is furthest from its limit.
@@ -118,7 +118,7 @@ command takes and where its results go.
 | Command | Time | Results |
 |---------|------|---------|
 | `make deps main`  | 10 minutes on two cores, most of it the wake transient | build/main/spec: table.md and values.csv, and each bench's deck and log under sparams/typ/ and wake/typ/ |
-| `make deps check` | 21 minutes on 8 cores, clean-clone CI run | the console, and build/signoff/NAME/ for each configuration: report.json, spec/table.md, spec/values.csv and each tool's log |
+| `make deps check` | 29 minutes on 8 cores, clean-clone CI run | the console, and build/signoff/NAME/ for each configuration: report.json, spec/table.md, spec/values.csv and each tool's log |
 
 `.ci/run` installs what is missing and runs `make deps check`. Other targets: `make oppoint` prints
 the operating-point tables (doc/oppoint.txt), `make sequencer-test` and `make model-test` run
