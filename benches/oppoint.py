@@ -274,7 +274,7 @@ def op_probes(design):
             probes[(path, quantity)] = design.probe(path, quantity)
     probes[(STAGE1_GM, "gm")] = design.probe(STAGE1_GM, "gm")
     for path in design.copies:
-        for quantity in ("gm", "ids"):
+        for quantity in ("gm", "ids", "w", "l", "mult"):
             probes[(path, quantity)] = design.probe(path, quantity)
     for resistors, devices in LOADS.values():
         for path in resistors:
@@ -686,24 +686,14 @@ def print_copies(corners, results, design, sigmas):
         groups.setdefault(re.sub(r"\d+$", "", path), []).append(path)
     rows = []
     for name, paths in groups.items():
-        instances = [oppoint.resolve(design.found, "gonpeak", path) for path in paths]
-        area = sum(schematic_um(device.params["w"]) * schematic_um(device.params["l"]) for device in instances)
+        area = sum(1e12 * typical[(path, "mult")] * typical[(path, "w")] * typical[(path, "l")] for path in paths)
         current = sum(typical[(path, "ids")] for path in paths)
         gm = sum(typical[(path, "gm")] for path in paths)
-        error = oppoint.copy_error_pct(sigmas, KIND[instances[0].model], area, gm / current)
+        error = oppoint.copy_error_pct(sigmas, KIND[design.model_at(paths[0])], area, gm / current)
         rows.append([name, str(len(paths)), f"{area:.2f}", f"{1e6 * current:.0f}", f"{gm / current:.1f}", f"{error:.1f}",
                      str(COPY_ERROR_PCT), status(["error"] if error > COPY_ERROR_PCT else [])])
     table([("copy", "<"), ("instances", ">"), ("area (um2)", ">"), ("I (uA)", ">"), ("gm/Id (1/V)", ">"), ("3 sigma (%)", ">"),
            ("target (%)", ">"), ("status", "<")], rows)
-
-
-def schematic_um(text):
-    """A w or l card value in um: 1.5u, 1.5e-6 or a plain number in metres."""
-    match = re.fullmatch(r"([-+0-9.eE]+)(u?)", str(text).strip(), re.IGNORECASE)
-    if not match:
-        raise MeasureError(f"size {text!r} is not a number in metres or um")
-    value = float(match[1])
-    return value if match[2] else value * 1e6
 
 
 # ---------------------------------------------------------------- main
