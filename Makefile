@@ -57,10 +57,14 @@ flow:
 KLAYOUT      ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: layout layout-plot
+.PHONY: layout layout-core layout-buffer layout-plot
 
-layout:
+layout: layout-core layout-buffer
+
+layout-core:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/lna_core.py
+
+layout-buffer:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/output_buffer.py
 
 layout-plot: layout

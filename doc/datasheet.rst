@@ -729,7 +729,8 @@ table below lists what the sign-off runs.
        column floating), which LVS catches
    * - signoff/output_buffer.toml
      - DRC, LVS and extraction of the buffer, its gain row at three corners, and the planted
-       layout fault down_stub_on_track_layer, which LVS catches
+       layout fault gate_drop_on_metal3 (each follower's gate drop drawn on Metal3, which opens
+       the gate nets), which LVS catches
    * - signoff/gonpeak.toml
      - every row of section 3 at the five corners and eight mismatch samples, with both drawn
        blocks extracted; the routed sequencer (no DRC or routing violation, no negative setup or

@@ -1,10 +1,12 @@
 # ---------------------------------------------------------------- #
-# pcell.py  IHP PCell blocks and channel routing                   #
+# pcell.py  IHP PCell device and capacitor blocks                  #
 # ---------------------------------------------------------------- #
 
-import klayout.db as db
+import json
+import os
+from pathlib import Path
 
-import schematic
+import klayout.db as db
 
 
 class LayoutError(Exception):
@@ -12,24 +14,27 @@ class LayoutError(Exception):
 
 
 # ---------------------------------------------------------------- drawing rules
+# Rule values are read from the kit's technology parameters under the kit's own names.
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python" / "sg13g2_pycell_lib" / "sg13g2_tech.json"
+try:
+    RULES = json.loads(KIT.read_text())["techParams"]
+except (OSError, ValueError, KeyError) as error:
+    raise LayoutError(f"the kit's technology parameters cannot be read from {KIT}: {error}") from error
+
+Vn_a = RULES["Vn_a"]                  # via size, Via1 to Via4
+Vn_b1 = RULES["Vn_b1"]                # via space in an array
+Mn_a = RULES["Mn_a"]                  # Metal2 to Metal5 width
+Mn_b = RULES["Mn_b"]                  # Metal2 to Metal5 space
+TV1_a = RULES["TV1_a"]                # TopVia1 size
+VIA_PITCH = Vn_a + Vn_b1
+
 # Fingers narrower than NARROW_FINGER leave no room for the drain cuts, so such a device is
 # drawn with fewer, wider fingers of the same total width; LVS compares only w and l.
 GRID = 0.005
 FINGER_GRID = 0.01
 BLOCK_GAP = 1.6
 CENTRE_GAP = 1.4
-TRACK_SPACE = 0.6
-TRACK_WIDTH = {"signal": 0.3, "supply": 1.6}
-SPINE_WIDTH = {"signal": 0.5, "supply": 3.0}
-SPINE_SPACE = 0.8
-SUPPLY_SPACE = 1.2
-SUPPLIES = ["vdd", "vss"]
-# Tracks of quiet nets keep a wider space to their neighbours.
-QUIET_SPACE = 1.2
 STUB_WIDTH = {"gate": 0.3, "drain": 0.5, "source": 0.8, "tap": 0.4, "resistor": 0.5, "cap": 0.6}
-VIA = 0.19
-VIA_PITCH = 0.48
-TOP_VIA = 0.42
 WIDE_DEVICE = 36.0
 NARROW_FINGER = 0.4
 # Drain and source stubs of a device drawn wide, for a large current
@@ -46,17 +51,15 @@ RING_CUT_PITCH = 0.8
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "Metal1": (8, 0), "pSD": (14, 0),
           "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0),
           "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "NWell": (31, 0), "nBuLay": (32, 0), "TopVia1": (125, 0),
-          "TopMetal1": (126, 0), "Metal3.text": (30, 25), "Metal3.pin": (30, 2)}
+          "TopMetal1": (126, 0)}
+LAYERS.update({f"{metal}.{purpose}": (LAYERS[metal][0], number) for metal in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+               for purpose, number in (("text", 25), ("pin", 2))})
 VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 
 
 def snap(value):
     return round(value / GRID) * GRID
-
-
-def kind(net):
-    return "supply" if net in SUPPLIES else "signal"
 
 
 # ---------------------------------------------------------------- layout and shapes
@@ -71,7 +74,7 @@ def box(cell, layer, x0, y0, x1, y1):
     cell.shapes(layer_index[layer]).insert(db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1))))
 
 
-def via_array(cell, via, x0, y0, x1, y1, size=VIA, pitch=VIA_PITCH, margin=0.06):
+def via_array(cell, via, x0, y0, x1, y1, size=Vn_a, pitch=VIA_PITCH, margin=0.06):
     """Fill a box with square cuts, centred, at least one."""
     x0, y0, x1, y1 = min(x0, x1) + margin, min(y0, y1) + margin, max(x0, x1) - margin, max(y0, y1) - margin
     columns = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
@@ -91,6 +94,21 @@ def stack(cell, low, high, x0, y0, x1, y1):
         box(cell, metal, x0, y0, x1, y1)
     for metal in levels[:-1]:
         via_array(cell, VIAS[metal], x0, y0, x1, y1)
+
+
+def wire(cell, layer, points, width):
+    """A Manhattan path through the points, each end squared off half a width past its point."""
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        if abs(x0 - x1) > 1e-6 and abs(y0 - y1) > 1e-6:
+            raise LayoutError(f"{layer} wire from ({x0:.2f}, {y0:.2f}) to ({x1:.2f}, {y1:.2f}) is not Manhattan")
+        box(cell, layer, min(x0, x1) - width / 2, min(y0, y1) - width / 2, max(x0, x1) + width / 2, max(y0, y1) + width / 2)
+
+
+def pin(cell, net, layer, x0, y0, x1, y1):
+    """A port: its metal, pin shape and label over one box."""
+    box(cell, layer, x0, y0, x1, y1)
+    box(cell, f"{layer}.pin", x0, y0, x1, y1)
+    cell.shapes(layer_index[f"{layer}.text"]).insert(db.DText(net, db.DTrans(db.DVector(snap((x0 + x1) / 2), snap((y0 + y1) / 2)))))
 
 
 def kit_device(name, **params):
@@ -247,13 +265,18 @@ def resistor_block(device):
     return block
 
 
-def cap_block(device, one_sided=False):
-    """A cmim with its top plate taken out on the upper edge, and its bottom plate on the lower edge or, one-sided, beside it."""
+def cap_block(device, one_sided=False, shift=0.0):
+    """A cmim with its top plate taken out on the upper edge, and its bottom plate on the lower edge or, one-sided, beside it.
+
+    Shift moves both take-outs along the plate from its centre, towards the devices that the plates serve.
+    """
     block = Block(device.path)
     plate = kit_device("cmim", w=micron(device.w), l=micron(device.l))
     block.cell.insert(db.DCellInstArray(plate.cell_index(), db.DTrans()))
     mim = shapes_of(plate, "Metal5")[0]
-    centre, cell = mim.center().x, block.cell
+    if abs(shift) > mim.width() / 2 - 1.6:
+        raise LayoutError(f"{device.path}: a take-out {shift:.2f} um from the centre leaves the plate")
+    centre, cell = snap(mim.center().x + shift), block.cell
     low, high = mim.bottom - 1.2, mim.top + 2.1
     pad_bottom = high - 1.2
     top_x = centre - 1.0 if one_sided else centre
@@ -271,7 +294,7 @@ def cap_block(device, one_sided=False):
     # top plate, through TopMetal1 past the bottom plate
     box(cell, "TopMetal1", top_x - 0.85, mim.top - 1.6, top_x + 0.85, high)
     stack(cell, "Metal2", "Metal5", top_x - 0.5, pad_bottom, top_x + 0.5, high)
-    box(cell, "TopVia1", top_x - TOP_VIA / 2, high - 0.65 - TOP_VIA / 2, top_x + TOP_VIA / 2, high - 0.65 + TOP_VIA / 2)
+    box(cell, "TopVia1", top_x - TV1_a / 2, high - 0.65 - TV1_a / 2, top_x + TV1_a / 2, high - 0.65 + TV1_a / 2)
 
     block.outline = db.DBox(mim.left - 0.5, low, mim.right + 0.5, high)
     block.terminals = [(device.nets["top"], top_x, STUB_WIDTH["cap"], "top")]
@@ -409,272 +432,21 @@ def side_by_side(group, blocks, centre_after, y=0.0, flip=False):
     return placed
 
 
-def interdigitated(name, first, second, tied=False, wide=False):
-    """ABBA: each device in two halves, mirror-symmetric about the group's centre."""
+def interdigitated(name, first, second, tied=False, wide=False, each=None):
+    """ABBA: each device in two halves of each fingers (by default about half its own), mirror-symmetric about the group's centre."""
     if (first.w, first.l, first.ng) != (second.w, second.l, second.ng):
         raise LayoutError(f"{first.path} and {second.path} differ in size and cannot be interdigitated")
     if tied and any(device.nets["s"] != device.nets["b"] for device in (first, second)):
         raise LayoutError(f"{first.path} and {second.path}: source and body differ and cannot be tied")
-    finger, each = halves(first)
+    if each:
+        finger = round(first.w / 2 / each / FINGER_GRID) * FINGER_GRID
+        if abs(2 * each * finger - first.w) > 0.005 * first.w:
+            raise LayoutError(f"{first.path}: halves of {each} x {finger:.3f} um miss w = {first.w:.3f} um by more than 0.5 %")
+    else:
+        finger, each = halves(first)
     group = Group(name)
     blocks = [mos_block(f"{name}_{tag}", device.model, device.nets, finger, device.l, each, tie_source=tied, tap_stub=not tied,
                         wide=wide)
               for tag, device in (("a1", first), ("b1", second), ("b2", second), ("a2", first))]
     side_by_side(group, blocks, 1)
     return group
-
-
-# ---------------------------------------------------------------- floorplan
-def block_for(device, how):
-    how = how.split()
-    if "isolated" in how and not (device.model.endswith("nmos") and "tied" in how):
-        raise LayoutError(f"{device.path}: only an NMOS with source and body tied can sit in an isolated well")
-    if device.model == "cap_cmim":
-        return cap_block(device, one_sided="one_sided" in how)
-    if device.model == "rppd":
-        block = resistor_block(device)
-    else:
-        fingers = device.ng if device.w / device.ng >= NARROW_FINGER else max(1, int(device.w / NARROW_FINGER))
-        tied = "tied" in how
-        if tied and device.nets["s"] != device.nets["b"]:
-            raise LayoutError(f"{device.path}: source and body differ and cannot be tied")
-        block = mos_block(device.path, device.model, device.nets, device.w / fingers, device.l, fingers,
-                          tie_source=tied, tap_stub=not tied, wide="wide" in how)
-        if "isolated" in how:
-            block = isolate(block)
-    return fold(block) if "fold" in how else block
-
-
-def facing(block, orientation):
-    """The block's terminals as (net, x, width, side) with sides swapped for a flipped block."""
-    swap = {"top": "bottom", "bottom": "top"}
-    return [(net, x, width, swap[side] if orientation == "F" else side) for net, x, width, side in block.terminals]
-
-
-class Floorplan:
-    """Bands of blocks from the top down, with a routing channel above, between and below them.
-
-    A band is a list of (parent, local, orientation, how): the device parent.local_p, or local_p
-    at the top level, with its _n partner mirrored to the right. Orientation N is as drawn, with
-    drain and gate up, and F flipped. How holds any of tied (source and body joined, one supply
-    stub), fold (bottom terminals brought up beside it), one_sided (a MIM with both plates taken
-    out on its upper edge), wide (drain and source stubs for a large current) and isolated (a tied
-    NMOS in the kit's isolated p-well, its ring on vdd). An entry that groups names is drawn as
-    one matched group on the axis: interdigitated, or a kind that drawings maps to its own
-    function of (name, first, second).
-    """
-
-    def __init__(self, top, ports, sizes, bands, groups, drawings=None, quiet=(), widths=None, rails=False):
-        self.top, self.ports, self.sizes, self.bands, self.groups = top, ports, sizes, bands, groups
-        self.drawings = drawings or {}
-        self.quiet = quiet
-        self.widths = widths or {}
-        self.rails = rails
-
-    def plan_band(self, entries):
-        """[(block, orientation, mirrored partner or None)] with the axis entries first."""
-        planned, used = [], set()
-        for parent, local, orientation, how in entries:
-            name = f"{parent}.{local}" if parent else local
-            first, second = self.sizes.get(f"{name}_p"), self.sizes.get(f"{name}_n")
-            group = self.groups.get(local) or self.groups.get((parent, local))
-            if first and second and group:
-                if group == "interdigitated":
-                    block = interdigitated(name, first, second, tied="tied" in how.split(), wide="wide" in how.split())
-                elif group in self.drawings:
-                    block = self.drawings[group](name, first, second)
-                else:
-                    raise LayoutError(f"{name}: no drawing for a group of kind {group}")
-                planned.append((block, orientation, None))
-                used |= {first.path, second.path}
-            elif first and second:
-                planned.append((block_for(first, how), orientation, block_for(second, how)))
-                used |= {first.path, second.path}
-            elif name in self.sizes:
-                planned.append((block_for(self.sizes[name], how), orientation, None))
-                used.add(name)
-            else:
-                raise LayoutError(f"the floorplan names {name}, which the schematic does not hold")
-        return planned, used
-
-    def place_band(self, planned, band_top, height):
-        """Axis entries side by side on x = 0, pairs outward, each aligned to the channel its terminals face."""
-        terminals, obstacles = [], []
-
-        def put(block, orientation, x, mirrored):
-            outline = block.outline
-            if orientation == "N":
-                dy = band_top - outline.top if any(side == "top" for *_, side in block.terminals) else band_top - height - outline.bottom
-                rotation = db.DTrans.M90 if mirrored else db.DTrans.R0
-            else:
-                dy = band_top - height + outline.top if any(side == "top" for *_, side in block.terminals) else band_top + outline.bottom
-                rotation = db.DTrans.R180 if mirrored else db.DTrans.M0
-            dx = x + outline.right if mirrored else x - outline.left
-            trans = db.DTrans(rotation, dx, dy)
-            _, placed = block.place(self.top, trans)
-            terminals.extend(placed)
-            obstacles.extend(trans * found for found in getattr(block, "obstacles", []))
-
-        axis = [entry for entry in planned if entry[2] is None]
-        total = sum(block.outline.width() for block, *_ in axis) + BLOCK_GAP * max(0, len(axis) - 1)
-        x = -total / 2
-        for block, orientation, _ in axis:
-            put(block, orientation, x, False)
-            x += block.outline.width() + BLOCK_GAP
-        x = max(total / 2, CENTRE_GAP / 2) + BLOCK_GAP
-        for left, orientation, right in (entry for entry in planned if entry[2] is not None):
-            put(left, orientation, -x - left.outline.width(), False)
-            put(right, orientation, x, True)
-            x += max(left.outline.width(), right.outline.width()) + BLOCK_GAP
-        return terminals, obstacles
-
-    # ------------------------------------------------------------ channels
-    def tracks_for(self, from_above, from_below):
-        """One track a net: supplies at the edge nearer their users, signals between, {net: (depth, width)}."""
-        nets = {net for net, *_ in from_above} | {net for net, *_ in from_below}
-        above = lambda net: sum(1 for found, *_ in from_above if found == net)
-        below = lambda net: sum(1 for found, *_ in from_below if found == net)
-        upper = sorted(net for net in nets if net in SUPPLIES and above(net) >= below(net))
-        lower = sorted(net for net in nets if net in SUPPLIES and above(net) < below(net))
-        signals = sorted(nets - set(upper) - set(lower), key=lambda net: (below(net) / (above(net) + below(net)), net))
-        depth, found = 1.0, {}
-        for group in (upper, signals, lower):
-            for index, net in enumerate(group):
-                quiet = net.split(".")[-1] in self.quiet or index + 1 < len(group) and group[index + 1].split(".")[-1] in self.quiet
-                width = self.widths.get(net, TRACK_WIDTH[kind(net)])
-                found[net] = (depth + width / 2, width)
-                depth += width + (QUIET_SPACE if quiet else TRACK_SPACE)
-            depth += SUPPLY_SPACE - TRACK_SPACE if group is not lower and group else 0.0
-        return found, depth + 0.4
-
-    def build(self):
-        bands, placed = [], set()
-        for entries in self.bands:
-            planned, used = self.plan_band(entries)
-            bands.append(planned)
-            placed |= used
-        missing = sorted(set(self.sizes) - placed)
-        if missing:
-            raise LayoutError(f"the floorplan leaves out {', '.join(missing)}")
-
-        # terminal sides per band, to size the channels before anything is placed
-        sides = []
-        for planned in bands:
-            found = []
-            for block, orientation, partner in planned:
-                found += facing(block, orientation)
-                if partner:
-                    found += facing(partner, orientation)
-            sides.append(found)
-        y, channels, obstacles, pending = 0.0, [], [], []
-        for index in range(len(bands) + 1):
-            from_above = [terminal for terminal in sides[index - 1] if terminal[3] == "bottom"] if index else []
-            from_below = [terminal for terminal in sides[index] if terminal[3] == "top"] if index < len(bands) else []
-            assigned, depth = self.tracks_for(from_above, from_below)
-            channel = {"top": y, "tracks": assigned, "stubs": pending}
-            channels.append(channel)
-            y -= depth
-            pending = []
-            if index < len(bands):
-                height = max(max(block.outline.height(), partner.outline.height() if partner else 0) for block, _, partner in bands[index])
-                terminals, blocked = self.place_band(bands[index], y, height)
-                obstacles += blocked
-                channel["stubs"] = channel["stubs"] + [terminal for terminal in terminals if terminal[3] == "top"]
-                pending = [terminal for terminal in terminals if terminal[3] == "bottom"]
-                y -= height
-        self.route(channels, obstacles)
-
-    def route(self, channels, obstacles):
-        top = self.top
-
-        # stubs from below on Metal2, from above on Metal4 so that the two never meet; tracks on Metal3
-        tracks = {}
-        for channel in channels:
-            spans = {}
-            for net, x, width, side, y in channel["stubs"]:
-                depth, track_width = channel["tracks"][net]
-                track_y = channel["top"] - depth
-                low, high = track_y - track_width / 2, track_y + track_width / 2
-                if side == "top":
-                    box(top, "Metal2", x - width / 2, y, x + width / 2, high)
-                    via_array(top, "Via2", x - width / 2, low, x + width / 2, high)
-                else:
-                    stack(top, "Metal2", "Metal4", x - width / 2, y - 0.5, x + width / 2, y)
-                    box(top, "Metal4", x - width / 2, low, x + width / 2, y)
-                    via_array(top, "Via3", x - width / 2, low, x + width / 2, high)
-                    obstacles.append(db.DBox(x - width / 2, low, x + width / 2, y))
-                first, last = spans.get(net, (x - width / 2, x + width / 2))
-                spans[net] = (min(first, x - width / 2), max(last, x + width / 2))
-            for net, (first, last) in spans.items():
-                depth, track_width = channel["tracks"][net]
-                tracks.setdefault(net, []).append([channel["top"] - depth, track_width, first, last])
-
-        # spines on Metal4 join a net's tracks in different channels, supplies at both outer edges
-        # With rails, each supply gets its spines over the whole height, even from a single track.
-        outline = top.dbbox()
-        for found in tracks.values():
-            for track_y, width, first, last in found:
-                outline += db.DBox(first, track_y, last, track_y)
-        spines, placed_x = [], {}
-        order = sorted(tracks, key=lambda net: (net not in SUPPLIES, net.rstrip("pn"), net.endswith("_n")))
-        for net in order:
-            rail = self.rails and net in SUPPLIES
-            if len(tracks[net]) < 2 and not rail:
-                continue
-            width = max(SPINE_WIDTH[kind(net)], self.widths.get(net, 0.0)) if net in SUPPLIES else SPINE_WIDTH[kind(net)]
-            ys = [track[0] for track in tracks[net]]
-            low, high = min(ys) - 1.0, max(ys) + 1.0
-            if net in SUPPLIES:
-                edge = outline.right + 1.0 + SUPPLIES.index(net) * (width + SPINE_SPACE) + width / 2
-                choices = [-edge, edge]
-            elif net.endswith("_n") and net[:-2] + "_p" in placed_x:
-                choices = [-placed_x[net[:-2] + "_p"]]
-            else:
-                xs = [(track[2] + track[3]) / 2 for track in tracks[net]]
-                twin = tracks.get(net[:-2] + "_n") if net.endswith("_p") else None
-                mirror = (min(track[0] for track in twin) - 1.0, max(track[0] for track in twin) + 1.0) if twin else None
-                choices = [free_x(sum(xs) / len(xs), width, low, high, spines, obstacles, mirror)]
-            for x in choices:
-                if net not in SUPPLIES and not clear(x, width, low, high, spines, obstacles):
-                    raise LayoutError(f"{net}: the mirrored spine at x = {x:.2f} um is blocked")
-                placed_x[net] = x
-                spines.append((x, width, low, high))
-                if rail:
-                    box(top, "Metal4", x - width / 2, outline.bottom, x + width / 2, outline.top)
-                else:
-                    box(top, "Metal4", x - width / 2, min(ys) - 0.8, x + width / 2, max(ys) + 0.8)
-                for track in tracks[net]:
-                    track[2], track[3] = min(track[2], x - width / 2), max(track[3], x + width / 2)
-                    via_array(top, "Via3", x - width / 2, track[0] - track[1] / 2, x + width / 2, track[0] + track[1] / 2)
-        for net, found in tracks.items():
-            for track_y, width, first, last in found:
-                if last - first < 2.0:
-                    first, last = (first + last) / 2 - 1.0, (first + last) / 2 + 1.0
-                box(top, "Metal3", first - 0.3, track_y - width / 2, last + 0.3, track_y + width / 2)
-
-        # port labels, on the first track of each port
-        for port in self.ports:
-            if port not in tracks:
-                raise LayoutError(f"port {port} has no wire in the layout")
-            track_y, width, first, last = tracks[port][0]
-            top.shapes(layer_index["Metal3.text"]).insert(db.DText(port, db.DTrans(db.DVector((first + last) / 2, track_y))))
-            box(top, "Metal3.pin", first, track_y - width / 2, last, track_y + width / 2)
-
-
-def clear(x, width, low, high, spines, obstacles):
-    for other_x, other_width, other_low, other_high in spines:
-        if other_low < high and low < other_high and abs(other_x - x) < (width + other_width) / 2 + SPINE_SPACE:
-            return False
-    for found in obstacles:
-        if found.bottom < high and low < found.top and found.left - SPINE_SPACE < x + width / 2 and x - width / 2 < found.right + SPINE_SPACE:
-            return False
-    return True
-
-
-def free_x(wanted, width, low, high, spines, obstacles, mirror=None):
-    """The x nearest to wanted where a spine, and its mirror image if asked, clears the other spines and the Metal4 in the blocks."""
-    for step in range(4000):
-        for x in (wanted + step * 0.2, wanted - step * 0.2):
-            if clear(snap(x), width, low, high, spines, obstacles) and (not mirror or clear(-snap(x), width, *mirror, spines, obstacles)):
-                return snap(x)
-    raise LayoutError("no room for a spine")

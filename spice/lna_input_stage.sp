@@ -5,8 +5,9 @@
 .subckt lna_input_stage inp inn outp outn vbp vdd vss
 
 * input coupling
-xcin_p    inp gate_p cap_cmim w=40u l=40u                        $ 2.4 pF, 17 ohm at 4 GHz
-xcin_n    inn gate_n cap_cmim w=40u l=40u
+* The bottom plate sits on the driven input, so its 16 fF to substrate stays off the gate.
+xcin_p    gate_p inp cap_cmim w=40u l=40u                        $ 2.4 pF, 17 ohm at 4 GHz
+xcin_n    gate_n inn cap_cmim w=40u l=40u
 
 * common source
 xcs_p     outp gate_p vss vss sg13_lv_nmos w=136u l=0.13u ng=19  $ 5 mA; wider for noise, the match holds to 4.8 GHz

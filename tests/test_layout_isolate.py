@@ -13,7 +13,6 @@ sys.path.insert(0, str(ROOT / "layout"))
 
 import pcell
 from pcell import LayoutError
-from schematic import Device
 
 
 def drawn(name, terminals):
@@ -77,13 +76,3 @@ def test_stubs_reach_the_new_edges():
 def test_no_top_vdd_stub(terminals):
     with pytest.raises(LayoutError):
         pcell.isolate(drawn("untied", terminals))
-
-
-@pytest.mark.parametrize("model, nets, how", [
-    ("sg13_lv_pmos", {"d": "vss", "g": "g", "s": "out", "b": "out"}, "tied isolated"),
-    ("sg13_lv_nmos", {"d": "vdd", "g": "g", "s": "out", "b": "vss"}, "wide isolated"),
-    ("rppd", {"a": "a", "b": "b", "body": "vss"}, "isolated"),
-])
-def test_only_tied_nmos(model, nets, how):
-    with pytest.raises(LayoutError):
-        pcell.block_for(Device("xodd", model, nets, w=10.0, l=0.13, ng=2), how)
