@@ -87,6 +87,7 @@ def main():
     print(f"sdd21_min_db = {lowest:.4f}")
     print(f"ripple_db = {ripple:.4f}")
     print(f"ripple_untrimmed_db = {band.ripple_db(reset_freq, reset_dd[:, 1, 0]):.4f}")
+    print(f"sdd21_reset_min_db = {band.band_min_db(reset_freq, reset_dd[:, 1, 0]):.4f}")
     print(f"sdd11_max_db = {band.band_max_db(freq, dd[:, 0, 0]):.4f}")
     print(f"nf_db = {noise_figure(folder, header, netlist, code):.4f}")
     print(f"sdd21_ports_min_db = {band.band_min_db(freq, dd[:, 1, 0]):.4f}")

@@ -26,6 +26,7 @@ top = pcell.layout.create_cell("lna_core")
 drawn = set()
 PLACED = []
 lengths = {}
+longest = {}
 
 R0, R90, R180, R270 = db.DTrans.R0, db.DTrans.R90, db.DTrans.R180, db.DTrans.R270
 M0, M90 = db.DTrans.M0, db.DTrans.M90
@@ -233,6 +234,7 @@ def stub_width(x, edge):
 
 def drawn_length(net, length):
     lengths[net] = lengths.get(net, 0.0) + length
+    longest[net] = max(longest.get(net, 0.0), length)
 
 
 def metal(net, layer, points, width):
@@ -470,7 +472,8 @@ for net in ("outp", "outn"):
     pcell.pin(top, net, "Metal3", x - 0.3, C[net] - 0.175, x + 0.3, C[net] + 0.175)
 
 ROUTES.parent.mkdir(parents=True, exist_ok=True)
-ROUTES.write_text("".join(f"{net:24s} {length:8.1f}\n" for net, length in sorted(lengths.items())))
+ROUTES.write_text("# net                    drawn um  longest run um\n"
+                  + "".join(f"{net:24s} {length:8.1f} {longest[net]:8.1f}\n" for net, length in sorted(lengths.items())))
 
 # A failed run must leave no GDS behind for signoff to judge.
 OUTPUT.unlink(missing_ok=True)

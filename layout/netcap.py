@@ -46,8 +46,73 @@ def per_net(text):
     return totals
 
 
+def breakdown(text, net, supplies=("vss", "vdd")):
+    """{supply: fF, ..., "other": fF} of every capacitor from net to a supply or to any other net."""
+    per_net(text)
+    parts = {supply: 0.0 for supply in supplies}
+    parts["other"] = 0.0
+    found = False
+    for line in text.splitlines():
+        if not line.strip() or line[0] not in "Cc":
+            continue
+        _, first, second, size = line.split()
+        if net not in (first, second) or first == second:
+            continue
+        found = True
+        far = second if first == net else first
+        parts[far if far in supplies else "other"] += farads(size) * 1e15
+    if not found:
+        raise NetcapError(f"no capacitor touches {net}")
+    return parts
+
+
+def routes(text):
+    """{net: (drawn um, longest run um)} from the routes file that the layout script writes."""
+    table = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        words = line.split()
+        try:
+            net, drawn, longest = words
+            table[net] = (float(drawn), float(longest))
+        except ValueError:
+            raise NetcapError(f"routes line {number}: not a net with two lengths: {line!r}") from None
+    if not table:
+        raise NetcapError("no routes in the file")
+    return table
+
+
 # ---------------------------------------------------------------- report
+WIRING_NETS = ["xstage1.gate_n", "mid_n", "xpeak1.port_n", "xpeak1.x_n", "xstage2.gate_n", "outn", "xpeak2.port_n",
+               "xpeak2.x_n"]
+
+
+def wiring(netlist, route_file, nets=WIRING_NETS):
+    text = netlist.read_text()
+    lengths = routes(route_file.read_text())
+    print(f"{'net':16s} {'drawn um':>9s} {'longest':>8s} {'vss fF':>7s} {'vdd fF':>7s} {'other fF':>8s} {'total fF':>8s}")
+    for net in nets:
+        if net not in lengths:
+            raise NetcapError(f"{net} has no route in {route_file}")
+        parts = breakdown(text, net.replace(".", "_"))
+        total = sum(parts.values())
+        drawn, longest = lengths[net]
+        print(f"{net:16s} {drawn:9.1f} {longest:8.1f} {parts['vss']:7.1f} {parts['vdd']:7.1f} {parts['other']:8.1f} {total:8.1f}")
+
+
 def main(arguments):
+    if arguments[:1] == ["wiring"]:
+        netlist = Path(arguments[1]) if len(arguments) > 1 else EXTRACTED
+        route_file = Path(arguments[2]) if len(arguments) > 2 else ROOT / "build" / "layout" / "lna_core.routes"
+        for path in (netlist, route_file):
+            if not path.exists():
+                sys.exit(f"{path} is missing; run make layout-core and signoff extract signoff/lna_core.toml")
+        try:
+            wiring(netlist, route_file)
+        except NetcapError as error:
+            sys.exit(f"error: {error}")
+        return
     path = Path(arguments[0]) if arguments else EXTRACTED
     if not path.exists():
         sys.exit(f"{path} is missing; run signoff extract signoff/lna_core.toml")

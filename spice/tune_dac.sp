@@ -17,7 +17,7 @@ xinv3_n  trim3_b trim3 vss vss sg13_lv_nmos w=0.5u l=0.13u
 * replica at the tune source's operating point
 * The replica drains into a copy of the common-source device, so it sees the VSD that the tune
 * sources see at X. Its current is mirrored back onto the top of the string and held to ib.
-xreplica    drain tap0 vdd vdd sg13_lv_pmos w=2.0u l=0.2u ng=1       $ at ib, keeps the schematic and drawn picks inside the 16 codes
+xreplica    drain tap0 vdd vdd sg13_lv_pmos w=1.5u l=0.2u ng=1       $ at ib, puts the drawn typical pick near the reset code
 xrep_load   drain drain vss vss sg13_lv_nmos w=1.3u l=0.13u ng=1
 xrep_copy   mirror drain vss vss sg13_lv_nmos w=1.3u l=0.13u ng=1
 xrep_diode  mirror mirror vdd vdd sg13_lv_pmos w=4u l=0.2u ng=2

@@ -44,3 +44,31 @@ def test_garbled_line():
 def test_no_or_bad_capacitors(text):
     with pytest.raises(NetcapError):
         netcap.per_net(text)
+
+
+# ---------------------------------------------------------------- wiring table
+def test_breakdown_known_answer():
+    text = (CASES / "layout_netcap.spice").read_text()
+    assert netcap.breakdown(text, "a") == pytest.approx({"vss": 2.0, "vdd": 0.0, "other": 0.75})
+    assert netcap.breakdown(text, "b") == pytest.approx({"vss": 1.5, "vdd": 0.0, "other": 0.5})
+
+
+@pytest.mark.parametrize("text", ["C1 a vss 3f\nC2 vdd a 1f\n", "C2 vdd a 1f\nC1 vss a 3f\n"])
+def test_breakdown_either_order(text):
+    assert netcap.breakdown(text, "a") == pytest.approx({"vss": 3.0, "vdd": 1.0, "other": 0.0})
+
+
+def test_breakdown_missing_net():
+    with pytest.raises(NetcapError):
+        netcap.breakdown("C1 a vss 3f\n", "mid_n")
+
+
+def test_routes_known_answer():
+    text = "# net drawn longest\nmid_n 102.8 41.5\nmid_p 115.7 40.0\n"
+    assert netcap.routes(text) == {"mid_n": (102.8, 41.5), "mid_p": (115.7, 40.0)}
+
+
+@pytest.mark.parametrize("text", ["", "# header only\n", "mid_n 102.8\n", "mid_n long 4\n"])
+def test_routes_garbled(text):
+    with pytest.raises(NetcapError):
+        netcap.routes(text)
