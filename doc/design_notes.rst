@@ -894,3 +894,262 @@ The clean-clone ``.ci/run`` of this revision took 1719 s (217 CPU minutes) on 8 
 the 30-minute target but up from 1252 s. The macro's rows took 1388 s against 996 s and the
 planted faults 255 s against 168 s. The runs were not timed bench by bench, so the share of
 the larger bias_gen and of the wake deck's tighter current tolerance in the rise is not known.
+
+7 Compact drawing
+=================
+
+lna_core and the output buffer were redrawn as fixed placements (gonpeak architecture, section
+10.5). The figures in this section come from the extracted layouts unless they say otherwise.
+
+7.1 Placement
+-------------
+
+layout/lna_core.py places every block at coordinates chosen in the script. The p half is the n
+half mirrored about x = 0, and the matched groups sit on the axis. The coupling capacitors run
+down the outer columns in signal order (stage-1 input, peak-1 coupling, stage-2 input, peak-2
+coupling), and each stage's devices sit in the inner column beside the capacitor that feeds
+them. The replicas and their capacitors are at the top, and the supply and bias spines run down
+the gutter between the columns. Stubs leave the blocks on Metal2, tracks run across on Metal3,
+and risers and spines run on Metal4. layout/pcell.py keeps the device, resistor and capacitor
+blocks only, and takes its rule values from the kit's technology parameters under the kit's
+names.
+
+The core is 169.4 x 167.7 um (28,404 um2, from ``signoff run signoff/lna_core.toml``), against
+260 x 272 um before, within the 0.03 mm2 target. The buffer is 98.5 x 91.2 um (8,983 um2,
+``signoff run signoff/output_buffer.toml``), against 125 x 98 um. Both cells end SIGNOFF PASS
+with their planted layout faults caught by LVS.
+
+7.2 Wiring of the RF nets
+-------------------------
+
+The table below gives, for each RF net of the core, the drawn length of its wires, its longest
+single run, and the extracted capacitance that the device models do not hold, to vss, to vdd
+and to every other net. It was made by ``make layout-core``, ``signoff extract
+signoff/lna_core.toml`` and ``python3 layout/netcap.py wiring``. The estimate is the wire load
+that the schematic carried before drawing, and the target is 1.5 times that.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 9 9 10 10 13 13
+
+   * - Net (p / n)
+     - Drawn (um)
+     - Longest (um)
+     - vss (fF)
+     - vdd (fF)
+     - Other (fF)
+     - Total (fF)
+     - Estimate, target (fF)
+     - Status
+   * - stage-1 gate
+     - 64 / 56
+     - 59 / 49
+     - 15.6 / 14.9
+     - 0.1 / 0.1
+     - 10.0 / 12.2
+     - 25.7 / 27.3
+     - 20, 30
+     - met
+   * - mid
+     - 116 / 103
+     - 66 / 54
+     - 28.6 / 28.2
+     - 19.7 / 19.7
+     - 23.3 / 22.5
+     - 71.7 / 70.3
+     - 20, 30
+     - missed
+   * - peak-1 port
+     - 93 / 93
+     - 63 / 63
+     - 15.0 / 15.1
+     - 0.9 / 0.9
+     - 19.8 / 18.4
+     - 35.7 / 34.4
+     - 15, 22.5
+     - missed
+   * - peak-1 X
+     - 31 / 31
+     - 21 / 21
+     - 2.2 / 2.2
+     - 0.5 / 0.5
+     - 7.9 / 7.4
+     - 10.6 / 10.1
+     - 5, 7.5
+     - missed
+   * - stage-2 gate
+     - 66 / 58
+     - 61 / 50
+     - 17.2 / 16.6
+     - 0.1 / 0.1
+     - 8.0 / 9.7
+     - 25.3 / 26.4
+     - 20, 30
+     - met
+   * - out
+     - 76 / 65
+     - 63 / 52
+     - 16.8 / 16.8
+     - 0.2 / 0.2
+     - 11.8 / 9.1
+     - 28.8 / 26.1
+     - 20, 30
+     - met
+   * - peak-2 port
+     - 112 / 112
+     - 70 / 70
+     - 27.1 / 27.0
+     - 2.9 / 2.9
+     - 18.6 / 20.1
+     - 48.7 / 50.1
+     - 15, 22.5
+     - missed
+   * - peak-2 X
+     - 47 / 47
+     - 24 / 24
+     - 3.3 / 3.3
+     - 0.9 / 0.9
+     - 9.3 / 9.5
+     - 13.6 / 13.8
+     - 5, 7.5
+     - missed
+
+The longest runs are the risers from the outer capacitor column to the devices, 50 to 70 um,
+above the 50 um of the plan. Most of what misses lies inside the blocks, not on the routes.
+The stage-1 load and common-source device, extracted alone from the same blocks (scratch
+Magic extraction of one interdigitated group with labelled stubs), give 19.6 fF from mid to
+vdd and 15.0 fF from mid to vss. Each drain strip's Metal1 faces a source strip across every
+gate, about 0.1 fF per um of width, so that part follows the device widths and not the
+drawing. The ports carry the Metal5 bottom plates of the 26 and 40 um coupling capacitors over
+the substrate.
+
+The bias and control lines cross the RF channels at right angles, except in three channels
+where their tracks run beside an RF pair. There the coupling is unequal: vbp gives 4.6 fF to
+mid_p and 7.3 fF to mid_n, pd 0.9 and 0.5 fF to the peak-1 ports and 0.4 and 0.7 fF to the
+peak-2 ports, and vtune 0.20 and 0.23 fF to the outputs. Every other pair is within 10 %. A
+vbp track between mid_p and mid_n balanced it (14.1 and 12.2 fF), and pd between the port
+tracks balanced it within 2 %, but both put three to six times more capacitance on the RF
+nets, so the first order of the tracks was kept.
+
+7.3 Where the drawing loss goes
+-------------------------------
+
+The compact drawing raised Sdd21 at typ only from 12.49 to 12.84 dB (``signoff sim
+signoff/gonpeak.toml sparams --corner typ``, DAC replica of 2.0 um, code 12), against 16.15 dB
+on the schematic. The wiring capacitors of lna_core were then deleted by net group in scratch
+copies of that run folder, and benches/sparams.py was rerun on each copy. The table below
+gives the result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 16 28
+
+   * - Capacitors deleted
+     - Removed, both halves (fF)
+     - Code
+     - Sdd21 minimum (dB)
+   * - none
+     - 0
+     - 12
+     - 12.84
+   * - stage-1 gate
+     - 51
+     - 12
+     - 12.93
+   * - mid
+     - 138
+     - 11
+     - 13.40
+   * - half of every mid capacitor
+     - 69
+     - 12
+     - 12.96
+   * - peak-1 port
+     - 66
+     - 11
+     - 13.12
+   * - stage-2 gate
+     - 50
+     - 12
+     - 13.05
+   * - out
+     - 52
+     - 11
+     - 13.24
+   * - peak-2 port
+     - 94
+     - 9
+     - 13.39
+   * - both X nodes
+     - 48
+     - 7
+     - 13.20
+   * - both cross-pair gates
+     - 49
+     - 11
+     - 13.15
+   * - every capacitor of lna_core
+     - 848
+     - 4
+     - 15.25
+
+Each group is worth 0.1 to 0.6 dB, and no single net holds the loss. With every wiring
+capacitor of the core deleted, the macro still sits 0.9 dB below its schematic, which is the
+extracted buffer and the finger-level devices. The target of 1 dB between the drawn macro and
+its schematic is therefore out of reach for this circuit by drawing alone. Thinner drain
+contacts, which would cut the Metal1 coupling inside the stage-1 devices, were priced by the
+half-mid row above at about 0.1 dB and were not drawn.
+
+7.4 Trim centre on the drawn core
+---------------------------------
+
+With the 2.0 um DAC replica the drawn core picked code 12 at typ and ran out of range at the
+slow corners (code 15, edge difference still -0.76 dB at the tester), where the ripple reached
+2.80 dB at slow_cold. The replica was narrowed to 1.7 um (picks 10, 14 and 6 at typ, slow_hot
+and fast_hot) and then to 1.5 um. At 1.5 um the drawn core picks code 8, the reset code, at
+typ, 12 at the slow corners and 4 at the fast ones. The slow_cold ripple fell to 2.32 dB and
+the fast_cold ripple to 1.73 dB, and Sdd21 at typ rose to 12.89 dB (``signoff sim
+signoff/gonpeak.toml sparams`` at each corner). The schematic now picks code 0 at typ and 2 at
+slow_hot (15.73 and 13.51 dB, ``signoff sim ... sparams --schematic``), so its own ripple
+target is given up in favour of the drawn macro.
+
+The table below compares the schematic and the drawn macro at typ and slow_hot, each at its own
+pick and both at the reset code (``sdd21_reset_min_db`` of the sparams bench, Sdd21 at the
+ports).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Corner
+     - Schematic, own pick (dB)
+     - Extracted, own pick (dB)
+     - Both at code 8 (dB)
+   * - typ
+     - 15.73 (code 0)
+     - 12.89 (code 8)
+     - 9.39 and 12.89
+   * - slow_hot
+     - 13.51 (code 2)
+     - 9.67 (code 12)
+     - 10.33 and 9.47
+
+The drawn macro sits 2.84 dB below its schematic at typ and 3.84 dB at slow_hot, each at its
+own pick, against the 1 dB target.
+
+7.5 Drawing failures
+--------------------
+
+The fixed placement met these failures while it was drawn. Each was found by ``signoff run
+signoff/lna_core.toml --only drc`` or by the script's own checks, and fixed as given.
+
+- Via pads wider than the track narrowed the space to the next track below the Metal3 and
+  Metal2 minimum (M2.b, M3.b). Each pad now keeps to its stub's width and the track's height.
+- The one-sided cross-pair capacitor of peak 2 overlapped a stub of the supply row beside it.
+  It was moved to its own column at 13.6 um from the axis.
+- In the trial with pd between the peak-1 port tracks (section 7.2), a 0.7 um track pitch left
+  0.2 um between two Metal2 stubs that end facing each other (M2.b). Moving the x track 0.05
+  um cleared it, and the trial was then dropped for its added capacitance.
+- In the trial with vbp between the mid tracks, mid_n's track fell below the end of an upward
+  mid_n stub of the peak-1 coupling capacitor. The script refuses such a track ("lies behind
+  its stub end"), and the channel's tracks were packed at 0.6 um to fit.

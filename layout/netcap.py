@@ -84,8 +84,8 @@ def routes(text):
 
 
 # ---------------------------------------------------------------- report
-WIRING_NETS = ["xstage1.gate_n", "mid_n", "xpeak1.port_n", "xpeak1.x_n", "xstage2.gate_n", "outn", "xpeak2.port_n",
-               "xpeak2.x_n"]
+WIRING_NETS = [f"{net}{side}" for net in ("xstage1.gate_", "mid_", "xpeak1.port_", "xpeak1.x_", "xstage2.gate_", "out",
+                                          "xpeak2.port_", "xpeak2.x_") for side in "pn"]
 
 
 def wiring(netlist, route_file, nets=WIRING_NETS):
