@@ -167,7 +167,7 @@ kick-step:
 	PYTHONPATH=.:benches $(PYTHON) benches/kick_step_report.py doc/kick_step.txt $(KICK_CORNERS)
 
 # A missed row makes signoff sim exit non-zero, so every crossing runs before the target fails.
-crossings:
+crossings: rtl
 	rm -rf build/crossings
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do \

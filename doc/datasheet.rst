@@ -477,19 +477,22 @@ was also run over 30 mismatch samples at codes 0 and 15 on the previous revision
 ========
 
 lna_core is drawn by one klayout.db script, layout/lna_core.py, which places the kit's PCells
-with every size read from the schematic. Both halves mirror about the core's axis, each
-cross-coupled pair is a 2 x 2 common-centroid quad with dummies, and the stage devices are
-interdigitated. ``signoff run signoff/lna_core.toml`` finds no DRC error, matches LVS, and
-meets the core's gain row (at least 10 dB at 4 GHz into the buffer) at typ, slow_cold and
-fast_hot. The output buffer is drawn by layout/output_buffer.py on the same PCell module. Each
-follower sits in its own isolated p-well (nBuLay under an NWell ring on vdd) with its body on
-its output, the two wells mirrored about the axis, and the sinks are interdigitated, with 4 um
-output tracks. ``signoff run
-signoff/output_buffer.toml`` finds no DRC error, matches LVS, and meets the buffer's own gain
-row (at least -6 dB into the mixer and a 50 ohm port) at the same three corners. Both drawn
-cells are extracted in every RF row of section 3, and the sparams bench counts them in its own
-netlist (``extracted_cells``, at least 2), because signoff's tables label every row of the
-macro "on the schematic".
+at fixed coordinates with every size read from the schematic, and wires each net on explicit
+tracks. Both halves mirror about the core's axis, each cross-coupled pair is a 2 x 2
+common-centroid quad with dummies, and the stage devices are interdigitated. The coupling
+capacitors run down the outer columns in signal order beside the devices they feed, and the
+supply and bias spines run down the gutters between the columns. ``signoff run
+signoff/lna_core.toml`` finds no DRC error, matches LVS, and meets the core's gain row (at
+least 10 dB at 4 GHz into the buffer) at typ, slow_cold and fast_hot. The output buffer is drawn
+by layout/output_buffer.py on the same block module. Each follower sits in its own isolated
+p-well (nBuLay under an NWell ring on vdd) with its body on its output, the two wells mirrored
+about the axis, and the sinks are interdigitated. ``signoff run signoff/output_buffer.toml``
+finds no DRC error, matches LVS, and meets the buffer's own gain row (at least -6 dB into the
+mixer and a 50 ohm port) at the same three corners. Both drawn cells are extracted in every RF
+row of section 3, and the sparams bench counts them in its own netlist (``extracted_cells``,
+at least 2), because signoff's tables label every row of the macro "on the schematic". The
+wiring of each RF net, its capacitance against the estimate and where the drawing loss goes
+are given in the design notes, section 7.
 
 .. drawn-cell areas begin
 

@@ -1153,3 +1153,24 @@ signoff/lna_core.toml --only drc`` or by the script's own checks, and fixed as g
 - In the trial with vbp between the mid tracks, mid_n's track fell below the end of an upward
   mid_n stub of the peak-1 coupling capacitor. The script refuses such a track ("lies behind
   its stub end"), and the channel's tracks were packed at 0.6 um to fit.
+
+7.6 Power-down rail of the bias header
+--------------------------------------
+
+In power-down the header's output, core_supply, had no DC path. Every device on it was an off
+PMOS, so leakage alone held it at 0.2 to 0.3 V, and the gate clamps, whose sources sit on this
+rail, had almost no drive. At typ and fast_hot the mirror gates stayed near vss (4 to 9 mV),
+so the mirrors sat partly on. A minimum NMOS pull-down gated by bias_off, as the header is, now
+holds the rail at vss whenever the header is off (0.1 mV at most). The power-down current is
+unchanged (0.030 uA at typ, 1.81 uA at fast_hot, ``signoff sim signoff/gonpeak.toml pdown``),
+and the wake bench at typ still meets every row (297 ns).
+
+The operating point at ss, 1.08 V and -40 C now converges (0.0013 uA). The pdown bench declares
+its figure as printed in uA, because signoff's unit check refused a figure of a nanoamp. The
+whole deck still converges only through ngspice's dynamic gmin stepping, at every corner, and
+this is numerical. A single kit flip-flop (sg13g2_dfrbpq_1) held in reset fails plain Newton on
+its own at tt and 27 C, and neither a larger gmin nor rshunt mends the whole deck. In scratch
+operating points at ss with the pull-down, the deck fails at -40 C and 1.20 V and at -50 C and
+1.08 V, where it converged before, and at -50 and -55 C and 1.02 V, where it failed before too.
+Of these only -40 C lies within the specification's ranges, at a supply and temperature that no
+bench runs. A first guess of the logic's reset state (.nodeset) was not tried.

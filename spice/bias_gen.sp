@@ -17,8 +17,8 @@ xpd_n        pd       core_en vss vss sg13_lv_nmos w=1u    l=0.13u ng=1
 * header
 * One header feeds both cores and every PMOS mirror, so its drop cancels in the mirror ratios.
 xheader      core_supply bias_off vdd vdd sg13_lv_pmos w=80u l=0.2u ng=16  $ 20 mV at 0.6 mA, L=0.2u to cut fast_hot leakage
-* With the header off, only leakage set core_supply, and the power-down operating point failed
-* on it at ss -40 C. The pull-down holds it at vss whenever the header is off.
+* With the header off nothing but leakage sets core_supply, so the gate clamps lose their drive
+* and the power-down operating point at ss -40 C can fail. The pull-down holds it at vss.
 xheader_pull core_supply bias_off vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ minimum, sinks only the header's leakage
 
 * ---------------------------------------------------------------- *
