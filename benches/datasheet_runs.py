@@ -125,6 +125,15 @@ def replace_between(text, marker, lines):
     return "\n".join(source[:begins[0] + 1] + [""] + lines + [""] + source[ends[0]:])
 
 
+def run_source(run):
+    """How the datasheet names the run that a sparams folder came from."""
+    if Path(run) == SPARAMS_RUN:
+        return "``make main``"
+    if "build/signoff/gonpeak/spec/sparams/" in Path(run).as_posix():
+        return "``signoff run signoff/gonpeak.toml``"
+    return f"``{run}``"
+
+
 def main(argv):
     if not (argv[1:2] == ["area"] and len(argv) == 2 or argv[1:2] == ["trim"] and len(argv) in (2, 3)):
         sys.exit("usage: datasheet_runs.py area | trim [SPARAMS_RUN_FOLDER]")
@@ -133,7 +142,7 @@ def main(argv):
             marker, lines = "drawn-cell areas", area_section({cell: cell_area(cell, path) for cell, path in REPORTS.items()})
         else:
             run = Path(argv[2]) if len(argv) == 3 else SPARAMS_RUN
-            marker, lines = "trim input", trim_section(trim_input(run), run.name, "``make main``")
+            marker, lines = "trim input", trim_section(trim_input(run), run.name, run_source(run))
         DATASHEET.write_text(replace_between(DATASHEET.read_text(), marker, lines))
     except MeasureError as error:
         sys.exit(f"error: {error}")

@@ -35,7 +35,8 @@ drawn and extracted part of the macro.
                bias_gen (two constant-gm cores, start-up, headers, clamps) --> vbp vb vbg vbn ib_dac pd
 
 The blocks are listed below with their supply current at typ (1.2 V, 27 C, reset code), from
-the operating points of ``make oppoint`` on the schematic (doc/oppoint.txt).
+the operating points of ``make oppoint`` on the schematic (doc/oppoint.txt). lna_core's share
+is the macro's 29.45 mA less the other blocks'.
 
 .. list-table::
    :header-rows: 1
@@ -47,7 +48,7 @@ the operating points of ``make oppoint`` on the schematic (doc/oppoint.txt).
    * - lna_input_stage
      - per side: cap_cmim input coupling, NMOS common source, rppd feedback resistor, PMOS
        current-source load
-     - 20.99, the four blocks of lna_core together
+     - 21.27, the four blocks of lna_core together
    * - active_inductor
      - per side: cap_cmim coupling, PMOS tune source, common-gate and common-source NMOS;
        PMOS cross pair with AC-coupled gates; a half-cell replica for the common-gate bias
@@ -167,107 +168,107 @@ and stands in signoff/pending (section 10).
      - Limit
      - Status
    * - Sdd21, 3.1 to 4.8 GHz, trimmed code (dB)
-     - 12.49
-     - 9.27
-     - 13.72
+     - 12.89
+     - 9.67
+     - 14.20
      - slow_hot
      - at least 12
      - open
    * - Sdd21 over 8 mismatch samples at typ (dB)
      -
-     - 11.89
-     - 12.74
-     - sample 2
+     - 12.05
+     - 13.28
+     - sample 5
      - at least 12
-     - open
+     - met
    * - Gain ripple after trim (dB)
-     - 1.96
-     - 1.67
-     - 2.89
+     - 1.81
+     - 1.33
+     - 2.32
      - slow_cold
      - at most 2
      - open
    * - Gain ripple over 8 mismatch samples (dB)
      -
-     - 1.74
-     - 2.11
-     - sample 3
+     - 1.66
+     - 1.96
+     - sample 5
      - at most 2
-     - open
+     - met
    * - Noise figure at 4.8 GHz, from .noise (dB)
-     - 5.93
-     - 4.68
-     - 7.57
+     - 5.87
+     - 4.62
+     - 7.54
      - slow_hot
      - at most 6
      - open
    * - Sdd11, 3.1 to 4.8 GHz (dB)
-     - -7.85
-     - -9.46
-     - -6.03
+     - -7.89
+     - -9.50
+     - -6.07
      - slow_hot
      - at most -7
      - open
    * - Mixed-mode Rollett K, 0.1 to 20 GHz, every code
-     - 64.7
-     - 51.8
-     - 94.7
+     - 59.3
+     - 47.6
+     - 87.2
      - fast_cold
      - at least 1
      - met
    * - Kicked transient, late to early peak, every code
-     - 0.0026
-     - 0.0018
-     - 0.0034
+     - 0.0029
+     - 0.0019
+     - 0.0037
      - slow_cold
      - at most 0.1
      - met
    * - Bias start-up (ns)
-     - 20.1
-     - 17.1
-     - 64.6
+     - 21.3
+     - 10.5
+     - 71.0
      - slow_cold
      - at most 100
      - met
    * - Tone gain after wake-up, reset code (dB)
-     - 14.00
-     - 10.78
-     - 15.39
-     - slow_cold
+     - 14.25
+     - 11.36
+     - 14.93
+     - slow_hot
      - at least 12
      - open
    * - Wake-up, en to within 1 dB of settled (ns)
-     - 297.7
-     - 235.5
-     - 413.0
+     - 284.2
+     - 249.7
+     - 320.0
      - slow_cold
      - at most 500
      - met
    * - Power-down supply current, fast_hot, clock running (uA)
      -
      -
-     - 1.82
+     - 1.81
      - fast_hot
      - at most 2
      - met
    * - Active power after ready (mW)
-     - 34.90
-     - 19.61
-     - 57.22
+     - 35.00
+     - 19.89
+     - 57.25
      - typ only
      - at most 37
      - met
    * - Sdd21, trimmed code, typ only (dB)
-     - 12.49
+     - 12.89
      -
      -
      -
      - at least 15
      - stretch, missed
    * - Input 1 dB compression, from the model (dBm)
-     - -21.17
-     - -22.43
-     - -19.09
+     - -20.30
+     - -22.71
+     - -16.53
      - slow_cold
      - at least -22
      - stretch, missed
@@ -288,12 +289,14 @@ code-picking function is ``measure.trim.pick_code`` and has its own tests.
 The picker's input is the edge difference at each code, Sdd21 at 4.8 GHz less Sdd21 at
 3.1 GHz in dB. The sparams bench prints it as ``edge_difference_db_code_0`` to
 ``edge_difference_db_code_15``, and ``make datasheet-trim`` copies the values of the typical
-corner from the last ``make main`` into this section.
+corner from the last ``make main`` into this section. ``benches/datasheet_runs.py trim FOLDER``
+copies them from another sparams run folder, here that of the clean-clone CI run.
 
 .. trim input begin
 
-The table below gives the picker's input from the sparams run at typ in ``make main`` (extracted
-lna_core, output_buffer, other blocks schematic), where it picked code 12.
+The table below gives the picker's input from the sparams run at typ in ``signoff run
+signoff/gonpeak.toml`` (extracted lna_core, output_buffer, other blocks schematic), where it
+picked code 8.
 
 .. list-table::
    :header-rows: 1
@@ -304,37 +307,37 @@ lna_core, output_buffer, other blocks schematic), where it picked code 12.
      - Code
      - Edge difference (dB)
    * - 0
-     - -5.16
+     - -4.33
      - 8
-     - -2.68
+     - -0.02
    * - 1
-     - -5.07
+     - -4.02
      - 9
-     - -2.05
+     - 0.70
    * - 2
-     - -4.93
+     - -3.64
      - 10
-     - -1.36
+     - 1.44
    * - 3
-     - -4.73
+     - -3.18
      - 11
-     - -0.64
+     - 2.16
    * - 4
-     - -4.47
+     - -2.66
      - 12
-     - 0.11
+     - 2.85
    * - 5
-     - -4.14
+     - -2.07
      - 13
-     - 0.88
+     - 3.52
    * - 6
-     - -3.73
+     - -1.42
      - 14
-     - 1.63
+     - 4.15
    * - 7
-     - -3.24
+     - -0.74
      - 15
-     - 2.38
+     - 4.74
 
 .. trim input end
 
@@ -351,36 +354,37 @@ reset code 8) and after it, from the clean-clone CI run.
      - Ripple after trim (dB)
      - Sdd21 minimum (dB)
    * - typ
-     - 12
-     - 3.00
-     - 1.96
-     - 12.49
-   * - slow_cold
-     - 15
-     - 5.47
-     - 2.89
-     - 9.81
-   * - slow_hot
-     - 15
-     - 4.39
-     - 2.26
-     - 9.27
-   * - fast_cold
      - 8
+     - 1.53
      - 1.81
-     - 2.14
-     - 13.72
+     - 12.89
+   * - slow_cold
+     - 12
+     - 3.72
+     - 2.32
+     - 10.33
+   * - slow_hot
+     - 12
+     - 3.03
+     - 1.94
+     - 9.67
+   * - fast_cold
+     - 4
+     - 4.04
+     - 1.73
+     - 14.20
    * - fast_hot
-     - 8
-     - 1.44
-     - 1.67
-     - 13.03
+     - 4
+     - 2.87
+     - 1.33
+     - 13.60
 
-The trim levels the band edges at 1.2 V and 27 C. The drawn core's wiring lowers both tanks
-by about nine codes against the schematic, on which the tester picks codes 1 to 6. The slow
-corners therefore pick code 15, the end of the range, and keep some tilt, and their band stays
-short of 12 dB, as Figure 2 shows. On the schematic alone Sdd21 is 16.15 dB at typ and
-13.54 dB at slow_hot (design notes, section 6.7).
+The trim levels the band edges at 1.2 V and 27 C. The DAC is centred on the drawn core, so
+the tester picks the reset code at typ, 12 at the slow corners and 4 at the fast ones, with
+three or more codes of margin at each end. The code kept at 1.2 V and 27 C does not hold at
+1.08 V and -40 C, where the stage-2 inductance rises (design notes, section 7.4), and the slow
+corners' band stays short of 12 dB, as Figure 2 shows. On the schematic alone, which picks
+code 0 at typ and 2 at slow_hot, Sdd21 is 15.73 dB at typ and 13.51 dB at slow_hot.
 
 Figure 1 shows Sdd21 over frequency at every code at typ, and Figure 2 at slow_hot, the corner
 with the lowest in-band Sdd21 at its picked code. Figure 3 shows Sdd11 and Figure 4 the noise
@@ -463,10 +467,10 @@ stability bench computes the mixed-mode Rollett K of the whole macro from a 4-po
 to 20 GHz at all 16 codes, and kicks stage 1's positive output with a 100 ps, 50 uA current
 pulse at each code (trapezoidal integration in 8 ps steps), then compares the output peak 18 to
 20 ns after the kick with the peak in the first 2 ns. Figure 6 shows K at every code at typ and the least over the codes at each
-corner. The least K over every code, corner and frequency is 51.8 (fast_cold), and the worst
-kick ratio is 0.0034 (slow_cold) against a limit of 0.1, from the clean-clone CI run. The kick
-was also run over 30 mismatch samples at codes 0 and 15 on the previous revision of the bias
-(section 9), and was not rerun on this one.
+corner. The least K over every code, corner and frequency is 47.6 (fast_cold), and the worst
+kick ratio is 0.0037 (slow_cold) against a limit of 0.1, from the clean-clone CI run. Over 30
+fixed-seed mismatch samples at typ the worst kick ratio is 0.0032 (code 15, seed 1015), from
+``make kick-montecarlo SAMPLES=30`` on this revision (section 9).
 
 .. figure:: rollett_k.png
 
@@ -507,13 +511,13 @@ The table below gives the area of each drawn cell from its own sign-off run.
      - Sign-off verdict
      - Layout SHA-256, first 16 digits
    * - lna_core
-     - 70,770
+     - 28,404
      - PASS
-     - cdd0e96dc809ffd8
+     - 1298866054f5e70a
    * - output_buffer
-     - 12,312
+     - 8,983
      - PASS
-     - 03b752054331563e
+     - 8c11fd8d5a0266f2
 
 The areas were copied by ``make datasheet-area`` from the report.json of ``signoff run
 signoff/lna_core.toml`` and ``signoff run signoff/output_buffer.toml`` (signoff 1.6c), run on
@@ -741,28 +745,24 @@ table below lists what the sign-off runs.
        against the one just built; and the planted faults startup_removed,
        trim_bits_reversed and synchroniser_bypassed
 
-The clean-clone run took 29 minutes on 8 cores (1719 s, 217 CPU minutes), within the target of
-30 minutes: 23 minutes for the rows of the macro and 4 for its three planted faults. The five
-wake transients are the longest single runs, about 10 minutes each, so the decks that the
-stability and model benches run side by side yield the processor to them (design notes,
-section 3.4).
+The clean-clone run took 29.9 minutes (1792 s) on 8 cores, within the target of 30 minutes: 24 minutes for
+the rows of the macro and 4 for its three planted faults. The stability bench's decks run at
+nice 19 beside the wake transients, so they finish last (design notes, section 3.4).
 
-Three longer runs are kept outside CI, and their records are under doc/. They were run on the
-previous revision of the bias, stage 1 and the buffer, and not rerun on this one. ``make
+Three longer runs are kept outside CI, and their records are under doc/. ``make
 kick-montecarlo SAMPLES=30`` ran the kick over 30 fixed-seed mismatch samples at typ at codes 0
-and 15 (doc/kick_montecarlo.txt). The worst ratio is 0.0043 (code 15, seed 1012) against 0.1.
-``make kick-step`` ran the kick at codes 0 and 15 at every corner at 2 ps and at the stability
-bench's 8 ps (doc/kick_step.txt); the ratios differ by at most 0.82 % (fast_cold). ``make
-crossings`` ran the startup, pdown,
-sparams and wake benches at four crossings of the specification's ranges (doc/crossings.txt):
-ss at 1.08 V and -40 C, ff at 1.08 V and 85 C, ss at 1.2 V with bcs passives, and ff at 1.2 V
-with wcs passives. Bias start-up and wake-up hold at every crossing. Sdd21, ripple and Sdd11
-miss at ss, 1.08 V and -40 C, Sdd21 (9.95 dB), noise figure, Sdd11 and the tone gain at ff,
-1.08 V and 85 C, and Sdd11 (-6.82 dB) at ff with wcs passives, the same shortfall as at the slow
-corners. At ss with bcs passives the active power is 37.94 mW, above the limit that the
-specification states at typ only. The pdown bench's operating point
-does not converge at ss, 1.08 V and -40 C, so the power-down current was not measured there.
-Both runs used lna_core and output_buffer extracted.
+and 15 on this revision (doc/kick_montecarlo.txt). The worst ratio is 0.0032 (code 15, seed
+1015) against 0.1. ``make kick-step`` ran the kick at codes 0 and 15 at every corner at 2 ps and
+at the stability bench's 8 ps (doc/kick_step.txt) on an earlier revision, and was not rerun;
+the ratios differed by at most 0.82 % (fast_cold). ``make crossings`` ran the startup, pdown,
+sparams and wake benches on this revision at four crossings of the specification's ranges
+(doc/crossings.txt): ss at 1.08 V and -40 C, ff at 1.08 V and 85 C, ss at 1.2 V with bcs
+passives, and ff at 1.2 V with wcs passives. Bias start-up, wake-up and the power-down current
+hold at every crossing. Sdd21 (10.67 dB), ripple and Sdd11 miss at ss, 1.08 V and -40 C, Sdd21
+(11.06 dB) and the noise figure at ff, 1.08 V and 85 C, the noise figure (6.02 dB) at ss with
+bcs passives and the ripple (2.06 dB) at ff with wcs passives, the same shortfall as at the slow
+corners. At ss with bcs passives the active power is 38.14 mW, above the limit that the
+specification states at typ only. Both runs used lna_core and output_buffer extracted.
 
 Some things are not run. ngspice has no periodic noise analysis, so the noise figure is the
 .noise of the awake macro, and no noise of the clocked logic is included. The extraction is of
@@ -775,10 +775,9 @@ linearity beyond the model's 1 dB compression point was not simulated.
 
 The rows below still miss their limits and stand in signoff/pending with their best figures.
 Each was attempted at least three times, and the attempts are recorded in the design notes
-(doc/design_notes.rst, sections 4.7 to 4.9 and 6.7). On the schematic alone only the noise
-figure at slow_hot misses its limit. The drawn core, still on its first floorplan, lowers the
-tanks by about nine codes and costs about 3 dB, and its compact redrawing is planned (gonpeak
-architecture, section 10.5).
+(doc/design_notes.rst, sections 4.7 to 4.9, 6.7 and 7). The compact drawing of the core sits
+2.84 dB below its schematic at typ and 3.84 dB at slow_hot, and most of the loss lies inside
+the devices and under the coupling capacitors, so the slow corners stay short.
 
 .. list-table::
    :header-rows: 1
@@ -787,24 +786,20 @@ architecture, section 10.5).
    * - Row
      - Figure and reason
    * - Sdd21
-     - 9.27 dB at slow_hot and 9.81 dB at slow_cold, against 12. The slow corners pick code 15,
-       the end of the range, on the drawn core. The schematic gives 13.54 dB at slow_hot.
-   * - Sdd21 over the mismatch samples
-     - 11.89 dB at worst (typ sample 2), with 12.49 dB at the nominal typ. It was 12.21 dB
-       before this revision, whose DAC is centred on the schematic.
+     - 9.67 dB at slow_hot and 10.33 dB at slow_cold, against 12. The schematic gives 13.51 dB
+       at slow_hot.
    * - Gain ripple
-     - 2.89 dB at slow_cold, 2.26 dB at slow_hot and 2.14 dB at fast_cold, with the picks at or
-       near the end of the range on the drawn core. The schematic gives 1.63 dB at worst.
-   * - Gain ripple over the mismatch samples
-     - 2.11 dB at worst (typ sample 3).
+     - 2.32 dB at slow_cold, where the code trimmed at 1.2 V and 27 C does not hold at 1.08 V
+       and -40 C.
    * - Noise figure
-     - 7.57 dB at slow_hot. The schematic gives 6.66 dB there, because the input match and the
-       noise figure trade against each other at 85 C and 1.08 V (design notes, section 6.5).
+     - 7.54 dB at slow_hot and 6.23 dB at slow_cold. The schematic gives 6.67 dB at slow_hot,
+       because the input match and the noise figure trade against each other at 85 C and 1.08 V
+       (design notes, section 6.5).
    * - Sdd11
-     - -6.03 dB at slow_hot and -6.22 dB at slow_cold. The schematic meets the row at every
-       corner (-7.15 dB at worst).
+     - -6.07 dB at slow_hot and -6.25 dB at slow_cold. The schematic gives -7.15 dB at
+       slow_hot.
    * - Tone gain after wake-up
-     - 10.78 dB at slow_cold and 10.83 dB at slow_hot, following the Sdd21 shortfall.
+     - 11.36 dB at slow_hot, following the Sdd21 shortfall.
 
 Design targets of the project's own, from ``make oppoint`` on the schematic, also stand open:
 the saturation margin of the inductors' replica and common-gate devices and of the stage-1 load
@@ -812,3 +807,8 @@ at slow_hot, the tracking of the stage-2 inductance over temperature (within 5 %
 currents and stage-1 gm over the corners (within 10 %), the inductors' lift of the band top
 (2 dB), the revision's schematic targets of design notes section 6.7, and the stage-1 current
 reuse, which no size fits.
+
+The drawing's own targets stand open as well. The drawn macro sits more than 1 dB below its
+schematic, the mid, port and X nodes carry more than 1.5 times their estimated wiring, three
+bias and control lines couple unequally to the two halves of an RF pair, and tune_dac and
+bias_gen are simulated from their schematics and not drawn yet (design notes, section 7).

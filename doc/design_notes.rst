@@ -222,6 +222,7 @@ nets of the powered-down blocks and logic. The model bench now takes the analog 
 down currents from their own operating points and the logic's from a deck with a first guess
 of its reset state, which converges at every corner. The pdown bench itself is specified at
 fast_hot, where it runs, and its failure at the crossing stays listed in signoff/pending.
+The floating rail behind it was found and mended later (section 7.6).
 
 4 Revision after the first build
 ================================
@@ -1023,13 +1024,15 @@ gate, about 0.1 fF per um of width, so that part follows the device widths and n
 drawing. The ports carry the Metal5 bottom plates of the 26 and 40 um coupling capacitors over
 the substrate.
 
-The bias and control lines cross the RF channels at right angles, except in three channels
-where their tracks run beside an RF pair. There the coupling is unequal: vbp gives 4.6 fF to
-mid_p and 7.3 fF to mid_n, pd 0.9 and 0.5 fF to the peak-1 ports and 0.4 and 0.7 fF to the
-peak-2 ports, and vtune 0.20 and 0.23 fF to the outputs. Every other pair is within 10 %. A
-vbp track between mid_p and mid_n balanced it (14.1 and 12.2 fF), and pd between the port
-tracks balanced it within 2 %, but both put three to six times more capacitance on the RF
-nets, so the first order of the tracks was kept.
+The bias and control lines cross the RF channels at right angles, except where their tracks run
+beside an RF pair in the same channel, and there the coupling is unequal. vbp gives 4.6 fF to
+mid_p and 7.3 fF to mid_n and 0.23 and 0.27 fF to the stage-1 gates, pd 0.9 and 0.5 fF to the
+peak-1 ports and 0.4 and 0.7 fF to the peak-2 ports, and vtune 0.20 and 0.23 fF to the outputs
+and 0.14 and 0.17 fF to the stage-2 gates. Every other pair above 0.05 fF is within 10 %
+(scratch sum of the extracted capacitors between each line and each half). A vbp track between
+mid_p and mid_n balanced it (14.1 and 12.2 fF), and pd between the port tracks balanced it
+within 2 %, but both put two to thirteen times more capacitance on the RF nets, so the first
+order of the tracks was kept.
 
 7.3 Where the drawing loss goes
 -------------------------------
@@ -1174,3 +1177,68 @@ operating points at ss with the pull-down, the deck fails at -40 C and 1.20 V an
 1.08 V, where it converged before, and at -50 and -55 C and 1.02 V, where it failed before too.
 Of these only -40 C lies within the specification's ranges, at a supply and temperature that no
 bench runs. A first guess of the logic's reset state (.nodeset) was not tried.
+
+7.7 Extracted figures of the compact drawing
+--------------------------------------------
+
+The table below gives the RF and tone-gain rows with the compact lna_core and output buffer
+extracted, from a clean-clone ``.ci/run`` of this revision (``signoff run
+signoff/gonpeak.toml``, sparams and wake benches). Over the eight mismatch samples at typ,
+Sdd21 is 12.05 dB and the ripple 1.96 dB at worst (sample 5), so both mismatch rows are met
+again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 16 14 14 14 16
+
+   * - Corner
+     - Code
+     - Sdd21 (dB)
+     - Ripple (dB)
+     - NF (dB)
+     - Sdd11 (dB)
+     - Tone gain (dB)
+   * - typ
+     - 8
+     - 12.89
+     - 1.81
+     - 5.87
+     - -7.89
+     - 14.25
+   * - slow_cold
+     - 12
+     - 10.33
+     - 2.32
+     - 6.23
+     - -6.25
+     - 12.10
+   * - slow_hot
+     - 12
+     - 9.67
+     - 1.94
+     - 7.54
+     - -6.07
+     - 11.36
+   * - fast_cold
+     - 4
+     - 14.20
+     - 1.73
+     - 4.62
+     - -9.50
+     - 14.93
+   * - fast_hot
+     - 4
+     - 13.60
+     - 1.33
+     - 5.81
+     - -9.01
+     - 13.49
+
+7.8 CI time of the compact drawing
+----------------------------------
+
+The clean-clone ``.ci/run`` of this revision took 1792 s on 8 cores, against 1719 s before and
+within the 30-minute target by 8 s. The macro's rows took 1421 s and its planted faults 220 s.
+The stability bench's decks, which run at nice 19 beside the wake transients, were the last to
+finish at every corner, 1326 to 1418 s after the first file of their run folders. The time
+was not split further.

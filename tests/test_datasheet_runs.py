@@ -133,3 +133,12 @@ def test_replace_between_bad_markers_fails(edit):
     text = edit((CASES / "datasheet_markers.rst").read_text())
     with pytest.raises(MeasureError):
         datasheet_runs.replace_between(text, "drawn-cell areas", ["New table."])
+
+
+# ---------------------------------------------------------------- run names
+def test_run_source_names_each_origin():
+    assert datasheet_runs.run_source(datasheet_runs.SPARAMS_RUN) == "``make main``"
+    ci = pathlib.Path("/tmp/clone/build/signoff/gonpeak/spec/sparams/typ")
+    assert datasheet_runs.run_source(ci) == "``signoff run signoff/gonpeak.toml``"
+    other = pathlib.Path("/tmp/elsewhere/typ")
+    assert datasheet_runs.run_source(other) == "``/tmp/elsewhere/typ``"

@@ -31,45 +31,48 @@ whose parameters are fitted to block simulations at each corner.
 
 doc/datasheet.rst is the macro's datasheet. The table below gives each row of the
 specification from one `signoff run signoff/gonpeak.toml` on a clean clone (`.ci/run` with an
-empty HOME, 29 minutes and 217 CPU minutes on 8 cores, within the 30-minute target). lna_core and output_buffer are simulated from their extracted layouts
-(capacitance only), and bias_gen, tune_dac and the logic cells from their schematics. The model
-rows come from the real-number model fitted at each corner. The worst corner is the one where
-the row is furthest from its limit.
+empty HOME, 29.9 minutes (1792 s) on 8 cores, within the 30-minute target). lna_core and output_buffer are
+simulated from their extracted layouts (capacitance only), and bias_gen, tune_dac and the logic
+cells from their schematics. The model rows come from the real-number model fitted at each
+corner. The worst corner is the one where the row is furthest from its limit.
 
 | Row | Limit | typ | Worst | At | Status |
 |-----|-------|-----|-------|----|--------|
-| Sdd21, 3.1 to 4.8 GHz, trimmed code (dB)        | at least 12  | 12.49 | 9.27  | slow_hot     | pending |
-| Ripple after trim (dB)                          | at most 2    | 1.96  | 2.89  | slow_cold    | pending |
-| Ripple at the reset code, before trim (dB)      | reported     | 3.00  | 5.47  | slow_cold    | stretch |
-| Sdd21, trimmed code, typ only (dB)              | at least 15  | 12.49 |       |              | stretch, missed |
-| Noise figure at 4.8 GHz (dB)                    | at most 6    | 5.93  | 7.57  | slow_hot     | pending |
-| Sdd11, 3.1 to 4.8 GHz (dB)                      | at most -7   | -7.85 | -6.03 | slow_hot     | pending |
-| Sdd21 over 8 mismatch samples (dB)              | at least 12  | 12.49 | 11.89 | typ sample 2 | pending |
-| Ripple over 8 mismatch samples (dB)             | at most 2    | 1.96  | 2.11  | typ sample 3 | pending |
-| Mixed-mode Rollett K, 0.1 to 20 GHz             | at least 1   | 64.7  | 51.8  | fast_cold    | met |
-| Kick decay, late to early peak                  | at most 0.1  | 0.0026 | 0.0034 | slow_cold | met |
-| Bias start-up (ns)                              | at most 100  | 20.1  | 64.6  | slow_cold    | met |
-| Whole-circuit tone gain, typ only (dB)          | at least 12  | 14.00 |       |              | met |
-| Whole-circuit tone gain (dB)                    | at least 12  | 14.00 | 10.78 | slow_cold    | pending |
-| Wake-up (ns)                                    | at most 500  | 297.7 | 413.0 | slow_cold    | met |
-| Power-down current, fast_hot (uA)               | at most 2    |       | 1.82  | fast_hot     | met |
-| Active power, typ (mW)                          | at most 37   | 34.90 |       |              | met |
-| Model against transistors, 4 GHz, 16 codes (dB) | at most 1    | 0.02  | 0.05  | fast_cold    | met |
-| Input 1 dB compression, from the model (dBm)    | at least -22 | -21.2 | -22.4 | slow_cold    | stretch, missed |
+| Sdd21, 3.1 to 4.8 GHz, trimmed code (dB)        | at least 12  | 12.89 | 9.67  | slow_hot     | pending |
+| Ripple after trim (dB)                          | at most 2    | 1.81  | 2.32  | slow_cold    | pending |
+| Ripple at the reset code, before trim (dB)      | reported     | 1.53  | 4.04  | fast_cold    | stretch |
+| Sdd21, trimmed code, typ only (dB)              | at least 15  | 12.89 |       |              | stretch, missed |
+| Noise figure at 4.8 GHz (dB)                    | at most 6    | 5.87  | 7.54  | slow_hot     | pending |
+| Sdd11, 3.1 to 4.8 GHz (dB)                      | at most -7   | -7.89 | -6.07 | slow_hot     | pending |
+| Sdd21 over 8 mismatch samples (dB)              | at least 12  | 12.89 | 12.05 | typ sample 5 | met |
+| Ripple over 8 mismatch samples (dB)             | at most 2    | 1.81  | 1.96  | typ sample 5 | met |
+| Mixed-mode Rollett K, 0.1 to 20 GHz             | at least 1   | 59.3  | 47.6  | fast_cold    | met |
+| Kick decay, late to early peak                  | at most 0.1  | 0.0029 | 0.0037 | slow_cold | met |
+| Bias start-up (ns)                              | at most 100  | 21.3  | 71.0  | slow_cold    | met |
+| Whole-circuit tone gain, typ only (dB)          | at least 12  | 14.25 |       |              | met |
+| Whole-circuit tone gain (dB)                    | at least 12  | 14.25 | 11.36 | slow_hot     | pending |
+| Wake-up (ns)                                    | at most 500  | 284.2 | 320.0 | slow_cold    | met |
+| Power-down current, fast_hot (uA)               | at most 2    |       | 1.81  | fast_hot     | met |
+| Active power, typ (mW)                          | at most 37   | 35.00 |       |              | met |
+| Model against transistors, 4 GHz, 16 codes (dB) | at most 1    | 0.03  | 0.07  | fast_cold    | met |
+| Input 1 dB compression, from the model (dBm)    | at least -22 | -20.3 | -22.7 | slow_cold    | stretch, missed |
 | Sequencer bench failures                        | 0            | 0     |       |              | met |
 | Routed sequencer violations                     | 0            | 0     |       |              | met |
 | Sequencer setup and hold slack (ns)             | at least 0   | 1.63, 0.10 |  |              | met |
 
-On the schematic alone the same macro gives 16.15 dB of Sdd21 at typ and 13.54 dB at slow_hot,
-and meets every limit but the noise figure at slow_hot (6.66 dB). The drawn core, still on its
-first floorplan, lowers both tanks by about nine codes and costs about 3.5 dB with the buffer
-(doc/design_notes.rst, sections 4.8 and 6.6), so the slow corners pick the last code and the two
-mismatch rows, met before this revision, stand in `signoff/pending` until the core is redrawn.
-`signoff run signoff/lna_core.toml` and `signoff run signoff/output_buffer.toml` sign the two
-drawn cells off on their own: zero DRC errors, an LVS match, 70,770 and 12,312 um2, and each
-cell's gain row met at typ, slow_cold and fast_hot. Every planted fault is caught:
-startup_removed, trim_bits_reversed and synchroniser_bypassed in the macro, and one layout fault
-in each drawn cell.
+On the schematic alone the same macro gives 15.73 dB of Sdd21 at typ and 13.51 dB at slow_hot,
+each at its own pick. The core is drawn as a compact fixed placement of 169.4 x 167.7 um
+(0.0284 mm2), and the drawn macro still sits 2.84 dB below its schematic at typ and 3.84 dB at
+slow_hot. Most of that loss lies inside the devices and under the coupling capacitors, and
+deleting every wiring capacitor of the core leaves 0.9 dB (doc/design_notes.rst, section 7).
+The DAC is centred on the drawn core, which picks the reset code at typ. The slow corners stay
+short of the Sdd21, noise figure, Sdd11 and tone-gain rows, and slow_cold of the ripple row, and
+these rows stand in `signoff/pending` with their attempts. `signoff run
+signoff/lna_core.toml` and `signoff run signoff/output_buffer.toml` sign the two drawn cells off
+on their own: zero DRC errors, an LVS match, 28,404 and 8,983 um2, and each cell's gain row met
+at typ, slow_cold and fast_hot. Every planted fault is caught: startup_removed,
+trim_bits_reversed and synchroniser_bypassed in the macro, and one layout fault in each drawn
+cell.
 
 The transient tone gain is taken against half the source's open-circuit voltage, as Sdd21 is.
 The RF benches use ngspice's own `.sp` analysis with the kit's models for the 4-port, and
@@ -118,7 +121,7 @@ command takes and where its results go.
 | Command | Time | Results |
 |---------|------|---------|
 | `make deps main`  | 10 minutes on two cores, most of it the wake transient | build/main/spec: table.md and values.csv, and each bench's deck and log under sparams/typ/ and wake/typ/ |
-| `make deps check` | 29 minutes on 8 cores, clean-clone CI run | the console, and build/signoff/NAME/ for each configuration: report.json, spec/table.md, spec/values.csv and each tool's log |
+| `make deps check` | 30 minutes on 8 cores, clean-clone CI run | the console, and build/signoff/NAME/ for each configuration: report.json, spec/table.md, spec/values.csv and each tool's log |
 
 `.ci/run` installs what is missing and runs `make deps check`. Other targets: `make oppoint` prints
 the operating-point tables (doc/oppoint.txt), `make sequencer-test` and `make model-test` run
