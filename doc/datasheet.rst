@@ -745,8 +745,8 @@ table below lists what the sign-off runs.
        against the one just built; and the planted faults startup_removed,
        trim_bits_reversed and synchroniser_bypassed
 
-The clean-clone run took 29.9 minutes (1792 s) on 8 cores, within the target of 30 minutes: 24 minutes for
-the rows of the macro and 4 for its three planted faults. The stability bench's decks run at
+The clean-clone run took 25.8 minutes (1545 s) on 8 cores, within the target of 30 minutes: 21 minutes for
+the rows of the macro and 3 for its three planted faults. The stability bench's decks run at
 nice 19 beside the wake transients, so they finish last (design notes, section 3.4).
 
 Three longer runs are kept outside CI, and their records are under doc/. ``make

@@ -1237,8 +1237,10 @@ again.
 7.8 CI time of the compact drawing
 ----------------------------------
 
-The clean-clone ``.ci/run`` of this revision took 1792 s on 8 cores, against 1719 s before and
-within the 30-minute target by 8 s. The macro's rows took 1421 s and its planted faults 220 s.
-The stability bench's decks, which run at nice 19 beside the wake transients, were the last to
-finish at every corner, 1326 to 1418 s after the first file of their run folders. The time
-was not split further.
+Two clean-clone ``.ci/run`` runs of this revision, the second after the documents alone had
+changed, took 1792 and 1545 s on 8 cores, within the 30-minute target, against 1719 s before.
+The macro's rows took 1421 and 1271 s and its planted faults 220 and 195 s, and both runs gave
+the same figures. In the first, the stability bench's decks, which run at nice 19 beside the
+wake transients, were the last to finish at every corner, 1326 to 1418 s after the first file
+of their run folders. The 247 s between the two runs was not explained, and the time was not
+split further.

@@ -31,7 +31,7 @@ whose parameters are fitted to block simulations at each corner.
 
 doc/datasheet.rst is the macro's datasheet. The table below gives each row of the
 specification from one `signoff run signoff/gonpeak.toml` on a clean clone (`.ci/run` with an
-empty HOME, 29.9 minutes (1792 s) on 8 cores, within the 30-minute target). lna_core and output_buffer are
+empty HOME, 25.8 minutes (1545 s) on 8 cores, within the 30-minute target). lna_core and output_buffer are
 simulated from their extracted layouts (capacitance only), and bias_gen, tune_dac and the logic
 cells from their schematics. The model rows come from the real-number model fitted at each
 corner. The worst corner is the one where the row is furthest from its limit.
@@ -65,9 +65,9 @@ each at its own pick. The core is drawn as a compact fixed placement of 169.4 x 
 (0.0284 mm2), and the drawn macro still sits 2.84 dB below its schematic at typ and 3.84 dB at
 slow_hot. Most of that loss lies inside the devices and under the coupling capacitors, and
 deleting every wiring capacitor of the core leaves 0.9 dB (doc/design_notes.rst, section 7).
-The DAC is centred on the drawn core, which picks the reset code at typ. The slow corners stay
-short of the Sdd21, noise figure, Sdd11 and tone-gain rows, and slow_cold of the ripple row, and
-these rows stand in `signoff/pending` with their attempts. `signoff run
+The DAC is centred on the drawn core, which picks the reset code at typ. Both slow corners stay
+short of the Sdd21, noise figure and Sdd11 rows, slow_hot of the tone-gain row and slow_cold of
+the ripple row, and these rows stand in `signoff/pending` with their attempts. `signoff run
 signoff/lna_core.toml` and `signoff run signoff/output_buffer.toml` sign the two drawn cells off
 on their own: zero DRC errors, an LVS match, 28,404 and 8,983 um2, and each cell's gain row met
 at typ, slow_cold and fast_hot. Every planted fault is caught: startup_removed,
@@ -121,7 +121,7 @@ command takes and where its results go.
 | Command | Time | Results |
 |---------|------|---------|
 | `make deps main`  | 10 minutes on two cores, most of it the wake transient | build/main/spec: table.md and values.csv, and each bench's deck and log under sparams/typ/ and wake/typ/ |
-| `make deps check` | 30 minutes on 8 cores, clean-clone CI run | the console, and build/signoff/NAME/ for each configuration: report.json, spec/table.md, spec/values.csv and each tool's log |
+| `make deps check` | 26 minutes on 8 cores, clean-clone CI run | the console, and build/signoff/NAME/ for each configuration: report.json, spec/table.md, spec/values.csv and each tool's log |
 
 `.ci/run` installs what is missing and runs `make deps check`. Other targets: `make oppoint` prints
 the operating-point tables (doc/oppoint.txt), `make sequencer-test` and `make model-test` run
