@@ -23,9 +23,9 @@ def farads(text):
     return float(found[1]) * SCALE.get((found[2] or "").lower(), 1.0)
 
 
-def per_net(text):
-    """{net: fF} summed over every capacitor that touches the net, both ends counted."""
-    totals, seen = {}, 0
+def capacitors(text):
+    """[(first net, second net, fF)] of every capacitor card; a garbled or negative one fails."""
+    found = []
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip() or line[0] in "*+.":
             continue
@@ -38,29 +38,32 @@ def per_net(text):
         femto = farads(size) * 1e15
         if femto < 0:
             raise NetcapError(f"line {number}: negative capacitance: {line!r}")
+        found.append((first, second, femto))
+    if not found:
+        raise NetcapError("no capacitors in the netlist")
+    return found
+
+
+def per_net(text):
+    """{net: fF} summed over every capacitor that touches the net, both ends counted."""
+    totals = {}
+    for first, second, femto in capacitors(text):
         for net in {first, second}:
             totals[net] = totals.get(net, 0.0) + femto
-        seen += 1
-    if not seen:
-        raise NetcapError("no capacitors in the netlist")
     return totals
 
 
-def breakdown(text, net, supplies=("vss", "vdd")):
-    """{supply: fF, ..., "other": fF} of every capacitor from net to a supply or to any other net."""
-    per_net(text)
+def breakdown(caps, net, supplies=("vss", "vdd")):
+    """{supply: fF, ..., "other": fF} of the capacitors (from capacitors()) between net and a supply or any other net."""
     parts = {supply: 0.0 for supply in supplies}
     parts["other"] = 0.0
     found = False
-    for line in text.splitlines():
-        if not line.strip() or line[0] not in "Cc":
-            continue
-        _, first, second, size = line.split()
+    for first, second, femto in caps:
         if net not in (first, second) or first == second:
             continue
         found = True
         far = second if first == net else first
-        parts[far if far in supplies else "other"] += farads(size) * 1e15
+        parts[far if far in supplies else "other"] += femto
     if not found:
         raise NetcapError(f"no capacitor touches {net}")
     return parts
@@ -89,13 +92,13 @@ WIRING_NETS = [f"{net}{side}" for net in ("xstage1.gate_", "mid_", "xpeak1.port_
 
 
 def wiring(netlist, route_file, nets=WIRING_NETS):
-    text = netlist.read_text()
+    caps = capacitors(netlist.read_text())
     lengths = routes(route_file.read_text())
     print(f"{'net':16s} {'drawn um':>9s} {'longest':>8s} {'vss fF':>7s} {'vdd fF':>7s} {'other fF':>8s} {'total fF':>8s}")
     for net in nets:
         if net not in lengths:
             raise NetcapError(f"{net} has no route in {route_file}")
-        parts = breakdown(text, net.replace(".", "_"))
+        parts = breakdown(caps, net.replace(".", "_"))
         total = sum(parts.values())
         drawn, longest = lengths[net]
         print(f"{net:16s} {drawn:9.1f} {longest:8.1f} {parts['vss']:7.1f} {parts['vdd']:7.1f} {parts['other']:8.1f} {total:8.1f}")

@@ -49,18 +49,18 @@ def test_no_or_bad_capacitors(text):
 # ---------------------------------------------------------------- wiring table
 def test_breakdown_known_answer():
     text = (CASES / "layout_netcap.spice").read_text()
-    assert netcap.breakdown(text, "a") == pytest.approx({"vss": 2.0, "vdd": 0.0, "other": 0.75})
-    assert netcap.breakdown(text, "b") == pytest.approx({"vss": 1.5, "vdd": 0.0, "other": 0.5})
+    assert netcap.breakdown(netcap.capacitors(text), "a") == pytest.approx({"vss": 2.0, "vdd": 0.0, "other": 0.75})
+    assert netcap.breakdown(netcap.capacitors(text), "b") == pytest.approx({"vss": 1.5, "vdd": 0.0, "other": 0.5})
 
 
 @pytest.mark.parametrize("text", ["C1 a vss 3f\nC2 vdd a 1f\n", "C2 vdd a 1f\nC1 vss a 3f\n"])
 def test_breakdown_either_order(text):
-    assert netcap.breakdown(text, "a") == pytest.approx({"vss": 3.0, "vdd": 1.0, "other": 0.0})
+    assert netcap.breakdown(netcap.capacitors(text), "a") == pytest.approx({"vss": 3.0, "vdd": 1.0, "other": 0.0})
 
 
 def test_breakdown_missing_net():
     with pytest.raises(NetcapError):
-        netcap.breakdown("C1 a vss 3f\n", "mid_n")
+        netcap.breakdown(netcap.capacitors("C1 a vss 3f\n"), "mid_n")
 
 
 def test_routes_known_answer():
