@@ -251,7 +251,8 @@ def cut(low, x, y, width=0.4, height=0.4):
 def channel(edge, facing, tracks, only=None):
     """Bring every stub end on edge that faces the channel (down from blocks above, up from blocks below) to its track.
 
-    tracks maps a net to the y of its track; the caller draws the track itself once every end is known.
+    tracks maps a net to the y of its track, or to the y left and right of the axis for a twisted
+    pair; the caller draws the track itself once every end is known.
     """
     reached = {}
     for net, x in ends_at(edge, facing):
@@ -259,7 +260,7 @@ def channel(edge, facing, tracks, only=None):
             continue
         if net not in tracks:
             raise LayoutError(f"{net} at ({x:.2f}, {edge:.2f}) has no track in its channel")
-        y = tracks[net]
+        y = side_y(tracks[net], x)
         if (y > edge) != (facing == "up"):
             raise LayoutError(f"the {net} track at {y:.2f} lies behind its stub end at ({x:.2f}, {edge:.2f})")
         width = stub_width(x, edge)
@@ -270,9 +271,42 @@ def channel(edge, facing, tracks, only=None):
     return reached
 
 
+def side_y(rows, x):
+    """The y of a track at x: one row, or a (left, right) pair of rows."""
+    if isinstance(rows, tuple):
+        return rows[0] if x < 0 else rows[1]
+    return rows
+
+
 def track(net, y, xs, width=TRACK):
     xs = sorted(xs)
     metal(net, "Metal3", [(xs[0], y), (xs[-1], y)], width)
+
+
+def twisted(first, second, rows, xs_first, xs_second, gap=1.0):
+    """A pair of tracks that swap rows at the axis, so the rows beside them couple alike to both.
+
+    first runs at rows[0] left of the axis and rows[1] right of it, second the other way round.
+    first crosses on Metal2 at x = 0 and second on Metal4 from -gap to gap.
+    """
+    near, far = rows
+    for net, xs in ((first, xs_first), (second, xs_second)):
+        if min(xs) > -gap or max(xs) < gap:
+            raise LayoutError(f"the twisted {net} track has no end on one side of the axis")
+    track(first, near, [min(xs_first), 0.0])
+    track(first, far, [0.0, max(xs_first)])
+    metal(first, "Metal2", [(0.0, near), (0.0, far)], 0.3)
+    for y in (near, far):
+        cut("Metal2", 0.0, y, 0.3, TRACK)
+    track(second, far, [min(xs_second), -gap])
+    track(second, near, [gap, max(xs_second)])
+    cut("Metal3", -gap, far, TRACK, TRACK)
+    cut("Metal3", gap, near, TRACK, TRACK)
+    metal(second, "Metal4", [(-gap, far), (-gap, near), (gap, near)], TRACK)
+
+    # The halves are one run for the wiring table, whatever the layers they take.
+    for net, xs in ((first, xs_first), (second, xs_second)):
+        longest[net] = max(longest[net], max(xs) - min(xs) + abs(far - near))
 
 
 def riser(net, x, y0, y1, width=RISER, low="Metal3", high="Metal3"):
@@ -332,7 +366,10 @@ to_spine("vdd", S["vdd"], reached["vdd"], 0.6)
 to_spine("vss", S["vss"], reached["vss"], 0.8)
 
 # channel AB: stage-1 gates and outputs, and vbp
-AB = {"xstage1.gate_p": -45.0, "xstage1.gate_n": -45.65, "mid_p": -46.3, "mid_n": -46.95, "vbp": -47.8}
+# The output pair swaps rows at the axis, so vbp lies beside mid_p and mid_n for the same length.
+# Each RF pair in channels B, C and E swaps the same way for pd and vtune.
+AB = {"xstage1.gate_p": -45.0, "xstage1.gate_n": -45.65, "mid_p": (-46.95, -46.3),
+      "mid_n": (-46.3, -46.95), "vbp": -47.8}
 reached = channel(-43.5, "down", AB)
 for net, xs in channel(-44.5, "down", AB).items():
     reached.setdefault(net, []).extend(xs)
@@ -343,13 +380,12 @@ for net, xs in channel(-47.5, "up", AB).items():
 for net in ("xstage1.gate_p", "xstage1.gate_n"):
     track(net, AB[net], reached[net])
 MID_RISER = 48.0
-track("mid_p", AB["mid_p"], reached["mid_p"] + [-MID_RISER])
-track("mid_n", AB["mid_n"], reached["mid_n"] + [MID_RISER])
+twisted("mid_p", "mid_n", AB["mid_p"], reached["mid_p"] + [-MID_RISER], reached["mid_n"] + [MID_RISER])
 to_spine("vbp", AB["vbp"], reached["vbp"])
 
 # stage-1 output down under the peak-1 coupling capacitor, to the stage-2 coupling capacitor's top plate
 for side, sign in (("p", -1), ("n", 1)):
-    riser(f"mid_{side}", sign * MID_RISER, AB[f"mid_{side}"], Y_CIN2 + 34.5 - 0.6, high=None)
+    riser(f"mid_{side}", sign * MID_RISER, side_y(AB[f"mid_{side}"], sign), Y_CIN2 + 34.5 - 0.6, high=None)
 
 # supplies between the stage-1 loads and peak 1
 P = {"vdd": -62.0, "vss": -68.5}
@@ -362,7 +398,8 @@ to_spine("vss", P["vss"], reached["vss"], 0.8)
 
 # channel B: peak 1, its coupling capacitor's lower plate and its cross pair
 B = {"vtune": -77.5, "xpeak1.vcg": -78.2, "pd": -78.9, "xpeak1.x_p": -79.6, "xpeak1.x_n": -79.6,
-     "xpeak1.port_p": -80.35, "xpeak1.port_n": -81.1, "xpeak1.gate_p": -81.85, "xpeak1.gate_n": -82.6}
+     "xpeak1.port_p": (-80.35, -81.1), "xpeak1.port_n": (-81.1, -80.35), "xpeak1.gate_p": -81.85,
+     "xpeak1.gate_n": -82.6}
 reached = {}
 for edge, facing in ((-77.0, "down"), (-78.0, "down"), (-85.0, "up"), (-86.2, "up"), (-84.98, "up")):
     for net, xs in channel(edge, facing, B).items():
@@ -370,10 +407,11 @@ for edge, facing in ((-77.0, "down"), (-78.0, "down"), (-85.0, "up"), (-86.2, "u
 Y_QUAD1_BOTTOM = Y_QUAD1 - quad1.outline.height()
 for net, x in ends_at(Y_QUAD1_BOTTOM, "down"):
     if net != "vdd":
-        riser(net, x, Y_QUAD1_BOTTOM, B[net], low="Metal2")
+        riser(net, x, Y_QUAD1_BOTTOM, side_y(B[net], x), low="Metal2")
         reached[net].append(x)
-for net in ("xpeak1.x_p", "xpeak1.x_n", "xpeak1.port_p", "xpeak1.port_n", "xpeak1.gate_p", "xpeak1.gate_n"):
+for net in ("xpeak1.x_p", "xpeak1.x_n", "xpeak1.gate_p", "xpeak1.gate_n"):
     track(net, B[net], reached[net])
+twisted("xpeak1.port_p", "xpeak1.port_n", B["xpeak1.port_p"], reached["xpeak1.port_p"], reached["xpeak1.port_n"])
 for net in ("vtune", "xpeak1.vcg", "pd"):
     to_spine(net, B[net], reached[net])
 
@@ -384,13 +422,14 @@ reached = channel(-109.33, "up", {"vss": -108.5})
 to_spine("vss", -108.5, reached["vss"], 0.8)
 
 # channel C: stage-2 gates and outputs
-C = {"xstage2.gate_p": -116.0, "xstage2.gate_n": -116.7, "outp": -117.4, "outn": -118.1}
+C = {"xstage2.gate_p": (-116.0, -116.7), "xstage2.gate_n": (-116.7, -116.0), "outp": (-117.4, -118.1),
+     "outn": (-118.1, -117.4)}
 reached = {}
 for edge, facing in ((-114.5, "down"), (-115.5, "down"), (-120.5, "up"), (-121.5, "up")):
     for net, xs in channel(edge, facing, C).items():
         reached.setdefault(net, []).extend(xs)
-for net in C:
-    track(net, C[net], reached[net])
+twisted("xstage2.gate_p", "xstage2.gate_n", C["xstage2.gate_p"], reached["xstage2.gate_p"], reached["xstage2.gate_n"])
+twisted("outp", "outn", C["outp"], reached["outp"], reached["outn"])
 
 # vb reaches the top of each stage-2 bias resistor above channel C
 Y_VB = Y_C + 11.02
@@ -417,7 +456,8 @@ for net, xs in channel(-139.2, "up", F, only={"vdd"}).items():
 to_spine("vdd", F["vdd"], reached["vdd"], 0.5)
 
 # channel E: peak 2, its cross pair and capacitors, and its coupling capacitor's lower plate
-E = {"xpeak2.gate_p": -147.3, "xpeak2.gate_n": -148.1, "xpeak2.port_p": -148.9, "xpeak2.port_n": -149.7,
+E = {"xpeak2.gate_p": -147.3, "xpeak2.gate_n": -148.1, "xpeak2.port_p": (-149.7, -148.9),
+     "xpeak2.port_n": (-148.9, -149.7),
      "xpeak2.x_p": -150.5, "xpeak2.x_n": -150.5, "pd": -151.3, "xpeak2.vcg": -152.1, "vtune": -152.9}
 reached = {}
 for edge, facing in ((-146.8, "down"), (-153.6, "up"), (-156.8, "up"), (-157.8, "up")):
@@ -425,15 +465,16 @@ for edge, facing in ((-146.8, "down"), (-153.6, "up"), (-156.8, "up"), (-157.8, 
         reached.setdefault(net, []).extend(xs)
 for net, x in ends_at(-139.2, "up"):
     if net != "vdd":
-        riser(net, x, -139.2, E[net], low="Metal2")
+        riser(net, x, -139.2, side_y(E[net], x), low="Metal2")
         reached[net].append(x)
 for side, ends in zip("pn", couple2):
     x = ends[f"xpeak2.port_{side}"][0][0]
     # The riser starts on the capacitor's own Metal4 pad under its lower plate.
-    riser(f"xpeak2.port_{side}", x, Y_COUPLE2 + 0.5, E[f"xpeak2.port_{side}"], low=None)
+    riser(f"xpeak2.port_{side}", x, Y_COUPLE2 + 0.5, side_y(E[f"xpeak2.port_{side}"], x), low=None)
     reached[f"xpeak2.port_{side}"].append(x)
-for net in ("xpeak2.x_p", "xpeak2.x_n", "xpeak2.port_p", "xpeak2.port_n", "xpeak2.gate_p", "xpeak2.gate_n"):
+for net in ("xpeak2.x_p", "xpeak2.x_n", "xpeak2.gate_p", "xpeak2.gate_n"):
     track(net, E[net], reached[net])
+twisted("xpeak2.port_p", "xpeak2.port_n", E["xpeak2.port_p"], reached["xpeak2.port_p"], reached["xpeak2.port_n"])
 for net in ("vtune", "xpeak2.vcg", "pd"):
     to_spine(net, E[net], reached[net])
 
@@ -469,7 +510,7 @@ for net in ("inp", "inn"):
 for net in ("outp", "outn"):
     x = max(reached_x for reached_x in [abs(x) for end_net, x in ends_at(-120.5, "up") if end_net == net])
     x = -x if net == "outp" else x
-    pcell.pin(top, net, "Metal3", x - 0.3, C[net] - 0.175, x + 0.3, C[net] + 0.175)
+    pcell.pin(top, net, "Metal3", x - 0.3, side_y(C[net], x) - 0.175, x + 0.3, side_y(C[net], x) + 0.175)
 
 ROUTES.parent.mkdir(parents=True, exist_ok=True)
 ROUTES.write_text("# net                    drawn um  longest run um\n"
