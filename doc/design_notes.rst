@@ -944,29 +944,29 @@ that the schematic carried before drawing, and the target is 1.5 times that.
      - Status
    * - stage-1 gate
      - 64 / 56
-     - 59 / 49
-     - 15.6 / 14.9
+     - 59 / 48
+     - 15.7 / 14.9
      - 0.1 / 0.1
-     - 10.0 / 12.2
-     - 25.7 / 27.3
+     - 9.3 / 12.2
+     - 25.2 / 27.2
      - 20, 30
      - met
    * - mid
      - 116 / 103
-     - 66 / 54
-     - 28.6 / 28.2
+     - 67 / 55
+     - 28.6 / 28.3
      - 19.7 / 19.7
-     - 23.3 / 22.5
-     - 71.7 / 70.3
+     - 24.4 / 22.1
+     - 72.7 / 70.2
      - 20, 30
      - missed
    * - peak-1 port
-     - 93 / 93
-     - 63 / 63
-     - 15.0 / 15.1
+     - 92 / 92
+     - 64 / 64
+     - 15.1 / 15.1
      - 0.9 / 0.9
-     - 19.8 / 18.4
-     - 35.7 / 34.4
+     - 18.8 / 19.5
+     - 34.8 / 35.5
      - 15, 22.5
      - missed
    * - peak-1 X
@@ -974,35 +974,35 @@ that the schematic carried before drawing, and the target is 1.5 times that.
      - 21 / 21
      - 2.2 / 2.2
      - 0.5 / 0.5
-     - 7.9 / 7.4
-     - 10.6 / 10.1
+     - 7.9 / 7.9
+     - 10.6 / 10.6
      - 5, 7.5
      - missed
    * - stage-2 gate
-     - 66 / 58
-     - 61 / 50
-     - 17.2 / 16.6
+     - 67 / 56
+     - 62 / 51
+     - 17.0 / 16.8
      - 0.1 / 0.1
-     - 8.0 / 9.7
-     - 25.3 / 26.4
+     - 9.6 / 7.8
+     - 26.8 / 24.8
      - 20, 30
      - met
    * - out
-     - 76 / 65
+     - 77 / 66
      - 63 / 52
-     - 16.8 / 16.8
+     - 17.3 / 16.5
      - 0.2 / 0.2
-     - 11.8 / 9.1
-     - 28.8 / 26.1
+     - 9.9 / 10.9
+     - 27.4 / 27.6
      - 20, 30
      - met
    * - peak-2 port
      - 112 / 112
-     - 70 / 70
-     - 27.1 / 27.0
+     - 71 / 71
+     - 27.0 / 27.1
      - 2.9 / 2.9
-     - 18.6 / 20.1
-     - 48.7 / 50.1
+     - 19.9 / 18.7
+     - 49.9 / 48.7
      - 15, 22.5
      - missed
    * - peak-2 X
@@ -1010,8 +1010,8 @@ that the schematic carried before drawing, and the target is 1.5 times that.
      - 24 / 24
      - 3.3 / 3.3
      - 0.9 / 0.9
-     - 9.3 / 9.5
-     - 13.6 / 13.8
+     - 9.5 / 9.5
+     - 13.8 / 13.8
      - 5, 7.5
      - missed
 
@@ -1025,14 +1025,50 @@ drawing. The ports carry the Metal5 bottom plates of the 26 and 40 um coupling c
 the substrate.
 
 The bias and control lines cross the RF channels at right angles, except where their tracks run
-beside an RF pair in the same channel, and there the coupling is unequal. vbp gives 4.6 fF to
-mid_p and 7.3 fF to mid_n and 0.23 and 0.27 fF to the stage-1 gates, pd 0.9 and 0.5 fF to the
-peak-1 ports and 0.4 and 0.7 fF to the peak-2 ports, and vtune 0.20 and 0.23 fF to the outputs
-and 0.14 and 0.17 fF to the stage-2 gates. Every other pair above 0.05 fF is within 10 %
-(scratch sum of the extracted capacitors between each line and each half). A vbp track between
-mid_p and mid_n balanced it (14.1 and 12.2 fF), and pd between the port tracks balanced it
-within 2 %, but both put two to thirteen times more capacitance on the RF nets, so the first
-order of the tracks was kept.
+beside an RF pair in the same channel. With the p and n tracks of a pair in fixed rows, the
+line coupled unequally to the nearer one: vbp gave 4.6 fF to mid_p and 7.3 fF to mid_n, pd 0.9
+and 0.5 fF to the peak-1 ports and 0.4 and 0.7 fF to the peak-2 ports, and vtune 0.20 and 0.23
+fF to the outputs. A vbp track between mid_p and mid_n balanced it (14.1 and 12.2 fF), and pd
+between the port tracks balanced it within 2 %, but both put two to thirteen times more
+capacitance on the RF nets. The pairs beside a line (mid, both ports, and the stage-2 gates and
+outputs) now swap rows at the axis, one crossing on Metal2 and the other on Metal4, so the
+channel mirrors about the axis. The table below gives the couplings that were above 0.05 fF
+and outside 10 % before the swap, from a scratch sum of the extracted capacitors between each
+line and each half.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Line and pair
+     - Fixed rows, p / n (fF)
+     - Swapped rows, p / n (fF)
+   * - vbp, mid
+     - 4.56 / 7.30
+     - 6.82 / 6.73
+   * - pd, peak-1 port
+     - 0.89 / 0.46
+     - 0.80 / 0.76
+   * - pd, peak-2 port
+     - 0.38 / 0.72
+     - 0.63 / 0.60
+   * - vtune, out
+     - 0.20 / 0.23
+     - 0.20 / 0.20
+   * - vtune, stage-2 gate
+     - 0.14 / 0.17
+     - 0.14 / 0.14
+   * - vbp, stage-1 gate
+     - 0.23 / 0.27
+     - 0.23 / 0.27
+
+Every coupling is now within 10 % but vbp to the stage-1 gates, 0.04 fF apart. Swapping the
+stage-1 gate pair as well left that figure where it was and cost 0.04 dB, so the gates keep
+fixed rows, and the residue was not traced further. The swaps cost 0.06 dB of Sdd21 at typ
+(12.84 against 12.89 dB at code 8) and 0.05 dB at slow_hot (9.62 against 9.67 dB at code 12),
+from ``signoff sim signoff/gonpeak.toml sparams`` at each corner with lna_core and the output
+buffer extracted and the other blocks from their schematics, because the pairs' couplings
+to the nodes beside them now differ from the fixed rows. Each swap alone cost 0.03 to 0.04 dB.
 
 7.3 Where the drawing loss goes
 -------------------------------
@@ -1139,6 +1175,52 @@ ports).
 
 The drawn macro sits 2.84 dB below its schematic at typ and 3.84 dB at slow_hot, each at its
 own pick, against the 1 dB target.
+
+The slow_cold ripple was then tried against the DAC's centre and step once the core's pairs
+swapped rows (section 7.2), with ``signoff sim signoff/gonpeak.toml sparams`` at slow_cold and
+typ on scratch edits of spice/tune_dac.sp. The table below gives the result. No replica width
+or string step brings the ripple under 2 dB, because the inductance drifts from the tester's
+conditions to 1.08 V and -40 C (section 6.7) by more than a code's worth.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - DAC replica and segment
+     - slow_cold code, ripple (dB)
+     - slow_cold Sdd21 (dB)
+     - typ code, Sdd21 (dB)
+   * - 1.1 um, 1.2 um segments
+     - 7, 2.14
+     - 10.32
+     - not run
+   * - 1.2 um, 1.2 um segments
+     - 9, 2.02
+     - 10.35
+     - not run
+   * - 1.3 um, 1.2 um segments
+     - 10, 2.15
+     - 10.32
+     - 6, 12.80
+   * - 1.4 um, 1.2 um segments
+     - 11, 2.24
+     - 10.30
+     - 7, 12.84
+   * - 1.5 um, 1.2 um segments (spice/)
+     - 12, 2.29
+     - 10.28
+     - 8, 12.84
+   * - 1.5 um, 1.0 um segments
+     - 14, 2.21
+     - 10.30
+     - 9, 12.83
+   * - 1.3 um, 1.0 um segments
+     - 11, 2.27
+     - 10.29
+     - 7, 12.69
+
+The 1.5 um replica with 1.2 um segments stays in spice/, because it keeps the typical pick on
+the reset code.
 
 7.5 Drawing failures
 --------------------
