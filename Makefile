@@ -6,6 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 JOBS    ?= $(shell nproc)
 CONFIG  := signoff/gonpeak.toml
+DRAWN   := lna_core output_buffer tune_dac bias_gen
 # signoff counts a bench run as one job, but the stability and model runs each run up to nine decks
 # side by side at nice 19 (benches/rfdeck.py). The five wake transients, the longest single
 # runs, come after sparams, stability and startup in signoff's order, so the macro's run takes
@@ -57,9 +58,9 @@ flow:
 KLAYOUT      ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: layout layout-core layout-buffer layout-plot
+.PHONY: layout layout-core layout-buffer layout-dac layout-bias layout-plot
 
-layout: layout-core layout-buffer
+layout: layout-core layout-buffer layout-dac layout-bias
 
 layout-core:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/lna_core.py
@@ -67,12 +68,18 @@ layout-core:
 layout-buffer:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/output_buffer.py
 
+layout-dac:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/tune_dac.py
+
+layout-bias:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/bias_gen.py
+
 layout-plot: layout
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/plot.py
 
 # ---------------------------------------------------------------- main job
 # The typical-corner S-parameters and the wake-up of the whole macro. The configuration
-# simulates lna_core and output_buffer extracted from build/layout/, so main draws them first.
+# simulates every analog block extracted from build/layout/, so main draws them first.
 MAIN_RUNS := build/main
 
 main: rtl layout
@@ -84,8 +91,7 @@ main: rtl layout
 .PHONY: datasheet-area datasheet-trim
 
 datasheet-area: layout
-	$(SIGNOFF) run signoff/lna_core.toml -j $(JOBS)
-	$(SIGNOFF) run signoff/output_buffer.toml -j $(JOBS)
+	for cell in $(DRAWN); do $(SIGNOFF) run signoff/$$cell.toml -j $(JOBS) || exit 1; done
 	PYTHONPATH=.:benches $(PYTHON) benches/datasheet_runs.py area
 
 datasheet-trim:
@@ -98,8 +104,7 @@ test: sequencer-test model-test
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl layout flow
-	$(SIGNOFF) run signoff/lna_core.toml -j $(JOBS)
-	$(SIGNOFF) run signoff/output_buffer.toml -j $(JOBS)
+	for cell in $(DRAWN); do $(SIGNOFF) run signoff/$$cell.toml -j $(JOBS) || exit 1; done
 	$(SIGNOFF) run $(CONFIG) -j $(MACRO_JOBS)
 
 pending:

@@ -14,7 +14,7 @@ from measure.checks import MeasureError
 
 ROOT        = Path(__file__).resolve().parent.parent
 DATASHEET   = ROOT / "doc" / "datasheet.rst"
-DRAWN       = ("lna_core", "output_buffer")
+DRAWN       = ("lna_core", "output_buffer", "tune_dac", "bias_gen")
 REPORTS     = {cell: ROOT / "build" / "signoff" / cell / "report.json" for cell in DRAWN}
 SPARAMS_RUN = ROOT / "build" / "main" / "spec" / "sparams" / "typ"
 CODES       = range(16)
@@ -63,7 +63,8 @@ def area_section(areas):
     for cell, found in areas.items():
         lines += [f"   * - {cell}", f"     - {found['area']:,.0f}", f"     - {found['verdict']}", f"     - {found['layout'][:16]}"]
     versions = sorted({found["version"] for found in areas.values()})
-    runs = " and ".join(f"``signoff run signoff/{cell}.toml``" for cell in areas)
+    runs = [f"``signoff run signoff/{cell}.toml``" for cell in areas]
+    runs = runs[0] if len(runs) == 1 else ", ".join(runs[:-1]) + " and " + runs[-1]
     note = (f"The areas were copied by ``make datasheet-area`` from the report.json of {runs} "
             f"(signoff {', '.join(versions)}), run on the layouts whose digests are given.")
     return lines + [""] + textwrap.wrap(note, WIDTH, break_on_hyphens=False)

@@ -450,3 +450,122 @@ def interdigitated(name, first, second, tied=False, wide=False, each=None):
               for tag, device in (("a1", first), ("b1", second), ("b2", second), ("a2", first))]
     side_by_side(group, blocks, 1)
     return group
+
+
+# ---------------------------------------------------------------- narrow and bent devices
+def narrow_mos_block(name, model, nets, width, length):
+    """One finger under NARROW_FINGER, which the PCell draws as a dogbone: stubs as in mos_block, the gate taken up in its middle."""
+    if width >= NARROW_FINGER:
+        raise LayoutError(f"{name}: a {width:.3f} um finger has room for drain cuts; use mos_block")
+    block = Block(name)
+    device = kit_device("pmos" if model.endswith("pmos") else "nmos", w=micron(width), l=micron(length), ng=1)
+    block.cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans()))
+    pads = sorted({(found.left, found.bottom, found.right, found.top) for found in shapes_of(device, "Metal1")})
+    gate = shapes_of(device, "GatPoly")[0]
+    if len(pads) != 2:
+        raise LayoutError(f"{name}: the PCell drew {len(pads)} contact pads for one finger")
+    (source_left, _, source_right, _), (drain_left, pad_bottom, drain_right, pad_top) = pads
+    cell = block.cell
+    is_p = model.endswith("pmos")
+    tap, landing = -1.0, (0.55, 0.95)
+
+    # body tap
+    box(cell, "Activ", tap - 0.25, 0, tap + 0.25, 0.5)
+    box(cell, "nSD" if is_p else "pSD", tap - 0.35, -0.1, tap + 0.35, 0.6)
+    box(cell, "Cont", tap - 0.08, 0.17, tap + 0.08, 0.33)
+    box(cell, "Metal1", tap - 0.15, 0, tap + 0.15, landing[1])
+    via_array(cell, "Via1", tap - 0.15, landing[1] - 0.3, tap + 0.15, landing[1], margin=0.0)
+    box(cell, "Metal2", tap - 0.2, landing[1] - 0.35, tap + 0.2, landing[1] + 0.3)
+
+    # source bar
+    source_x = (source_left + source_right) / 2
+    box(cell, "Metal1", source_left, -0.45, source_right, pad_top)
+    box(cell, "Metal1", source_x - 0.4, -1.25, source_x + 0.4, -0.45)
+    box(cell, "Metal2", source_x - 0.4, -1.25, source_x + 0.4, -0.45)
+    via_array(cell, "Via1", source_x - 0.4, -1.25, source_x + 0.4, -0.45)
+
+    # drain, up past the gate to its landing
+    drain_x = (drain_left + drain_right) / 2
+    box(cell, "Metal1", drain_left, pad_bottom, drain_right, landing[0])
+    box(cell, "Metal1", drain_x - 0.2, landing[0], drain_x + 0.2, landing[1])
+    via_array(cell, "Via1", drain_x - 0.2, landing[0], drain_x + 0.2, landing[1], margin=0.0)
+    box(cell, "Metal2", drain_x - 0.2, landing[0], drain_x + 0.2, landing[1])
+
+    # gate tab in the middle of the channel, contacted clear of the active
+    gate_x = snap(gate.center().x)
+    box(cell, "GatPoly", gate_x - 0.15, gate.top - 0.05, gate_x + 0.15, landing[0] + 0.28)
+    box(cell, "Cont", gate_x - 0.08, landing[0] + 0.05, gate_x + 0.08, landing[0] + 0.21)
+    box(cell, "Metal1", gate_x - 0.2, landing[0], gate_x + 0.2, landing[1])
+    via_array(cell, "Via1", gate_x - 0.2, landing[0], gate_x + 0.2, landing[1], margin=0.0)
+    box(cell, "Metal2", gate_x - 0.2, landing[0], gate_x + 0.2, landing[1])
+
+    # outline, well and stubs
+    # The well ends 0.31 um past the drain, so the outline runs on by the NWell space to a neighbour's well.
+    right = max(found.right for found in shapes_of(device, "Activ"))
+    top_edge, bottom_edge = landing[1] + 0.6, -1.75
+    block.outline = db.DBox(tap - 0.6, bottom_edge, right + 1.0, top_edge)
+    if is_p:
+        box(cell, "NWell", tap - 0.65, -0.31, right + 0.31, 0.81)
+    stubs = [("tap", nets["b"], tap, landing[1] - 0.35, "top"), ("drain", nets["d"], drain_x, landing[0], "top"),
+             ("gate", nets["g"], gate_x, landing[0], "top"), ("source", nets["s"], source_x, -0.85, "bottom")]
+    for role, net, x, y, side in stubs:
+        stub_width = STUB_WIDTH[role]
+        box(cell, "Metal2", x - stub_width / 2, y, x + stub_width / 2, top_edge if side == "top" else bottom_edge)
+        block.terminals.append((net, x, stub_width, side))
+    block.source_bar = (source_x - 0.4, source_x + 0.4)
+    return block
+
+
+# Salicided poly resistor layers, drawn by hand where the PCell has no bends
+RESISTOR_LAYERS = {"PolyRes": (128, 0), "RES": (24, 0), "HeatRes": (52, 0), "EXTBlock": (111, 0)}
+RSIL_HEAD = 0.35                      # contact head, Rsil_b + Cnt_a + Cnt_d
+RSIL_BLOCK = 0.18                     # EXTBlock past the poly, Rsil_e
+RSIL_SPACE = 1.0                      # between legs
+
+
+def bent_resistor_block(device, legs):
+    """An rsil folded into legs of equal height, with both heads on the upper edge (legs even).
+
+    Magic measures the centre line, corners included, so the legs are cut to give exactly the schematic's l.
+    """
+    if device.model != "rsil" or legs < 2 or legs % 2:
+        raise LayoutError(f"{device.path}: only an rsil in an even number of legs is drawn bent")
+    block = Block(device.path)
+    cell, w = block.cell, device.w
+    pitch = w + RSIL_SPACE
+    # centre line: two end legs of height, legs - 2 inner ones shortened by w/2, legs - 1 turns of pitch
+    height = snap((device.l + (legs - 2) * w / 2 - (legs - 1) * pitch) / legs)
+    drawn = 2 * height + (legs - 2) * (height - w / 2) + (legs - 1) * pitch
+    if height < 2 * w or abs(drawn - device.l) > 0.002 * device.l:
+        raise LayoutError(f"{device.path}: {legs} legs give {drawn:.3f} um for l = {device.l:.3f} um")
+    layers = {name: layout.layer(*number) for name, number in RESISTOR_LAYERS.items()}
+
+    def body(x0, y0, x1, y1):
+        for name in ("PolyRes", "RES", "HeatRes"):
+            cell.shapes(layers[name]).insert(db.DBox(snap(x0), snap(y0), snap(x1), snap(y1)))
+
+    # legs and turns, bottom turns at y = -height, top turns level with the heads
+    bottom = -height - w / 2
+    for index in range(legs):
+        x = index * pitch
+        body(x, bottom, x + w, 0)
+        if index < legs - 1:
+            y = bottom if index % 2 == 0 else -w
+            body(x, y, x + pitch + w, y + w)
+    right = (legs - 1) * pitch + w
+    cell.shapes(layers["EXTBlock"]).insert(db.DBox(-RSIL_BLOCK, snap(bottom - RSIL_BLOCK), snap(right + RSIL_BLOCK), RSIL_HEAD + RSIL_BLOCK))
+
+    # heads, each taken up to a Via1 landing and a Metal2 stub on the upper edge
+    top_edge = RSIL_HEAD + 0.9
+    stub = min(STUB_WIDTH["resistor"], w - 0.04)
+    for x, net in ((0.0, device.nets["a"]), ((legs - 1) * pitch, device.nets["b"])):
+        box(cell, "GatPoly", x, 0, x + w, RSIL_HEAD)
+        box(cell, "Cont", x + 0.07, 0.12, x + w - 0.07, 0.28)
+        box(cell, "Metal1", x + 0.02, 0.07, x + w - 0.02, 0.6)
+        via_array(cell, "Via1", x + 0.02, 0.3, x + w - 0.02, 0.6, margin=0.0)
+        box(cell, "Metal2", x + 0.02, 0.3, x + w - 0.02, 0.6)
+        centre = x + w / 2
+        box(cell, "Metal2", centre - stub / 2, 0.3, centre + stub / 2, top_edge)
+        block.terminals.append((net, centre, stub, "top"))
+    block.outline = db.DBox(-0.3 - RSIL_BLOCK, bottom - 0.4, right + 0.3 + RSIL_BLOCK, top_edge)
+    return block

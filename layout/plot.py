@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 PROPERTIES = Path(os.environ["KLAYOUT_PATH"]) / "tech" / "sg13g2.lyp"
 
 # image width in pixels, for each cell
-CELLS = {"lna_core": 800, "output_buffer": 480}
+CELLS = {"lna_core": 800, "output_buffer": 480, "tune_dac": 160, "bias_gen": 480}
 
 for cell, width in CELLS.items():
     gds = ROOT / "build" / "layout" / f"{cell}.gds"

@@ -14,7 +14,7 @@ if str(ROOT) not in sys.path:
 import spice_netlist
 
 KIT_DEVICES = {"sg13_lv_nmos": ("d", "g", "s", "b"), "sg13_lv_pmos": ("d", "g", "s", "b"),
-               "rppd": ("a", "b", "body"), "cap_cmim": ("top", "bottom")}
+               "rppd": ("a", "b", "body"), "rsil": ("a", "b", "body"), "cap_cmim": ("top", "bottom")}
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 

@@ -50,6 +50,16 @@ def test_area_table_keeps_each_cell_with_its_own_figures():
         assert "(signoff 1.6c)" in " ".join(text.split())
 
 
+def test_area_note_names_every_run():
+    core = datasheet_runs.cell_area("lna_core", CORE)
+    for cells, runs in ((["lna_core"], "``signoff run signoff/lna_core.toml`` (signoff"),
+                        (["lna_core", "tune_dac", "bias_gen"],
+                         "``signoff run signoff/lna_core.toml``, ``signoff run signoff/tune_dac.toml`` and "
+                         "``signoff run signoff/bias_gen.toml`` (signoff")):
+        text = " ".join(" ".join(datasheet_runs.area_section({cell: core for cell in cells})).split())
+        assert runs in text
+
+
 def test_report_of_another_cell_fails():
     with pytest.raises(MeasureError, match="not the report of lna_core"):
         datasheet_runs.cell_area("lna_core", BUFFER)
