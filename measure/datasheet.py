@@ -45,22 +45,32 @@ def write_table(path, scale_name, scale, columns):
 def netlist_views(text):
     """Each cell of a signoff netlist and its view, "extracted" or "schematic".
 
-    signoff titles each cell with a comment line, "* NAME" or "* NAME, extracted by ...", right
-    above the first of its subcircuits. A schematic cell may carry its children first, so the
-    named subcircuit need only appear somewhere in the file.
+    signoff titles each cell with comment lines, "* NAME" or "* NAME, extracted by ...", right
+    above the first of its subcircuits; a netlist that the project extracted gets both. A
+    schematic cell may carry its children first, so the named subcircuit need only appear
+    somewhere in the file.
     """
     lines = [line.strip() for line in text.splitlines() if line.strip()]
     defined = {match[1].casefold() for line in lines if (match := SUBCIRCUIT.match(line))}
     views = {}
-    for line, following in zip(lines, lines[1:]):
-        match = CELL_TITLE.match(line)
-        if not match or not SUBCIRCUIT.match(following):
+    for index, line in enumerate(lines):
+        if not SUBCIRCUIT.match(line):
             continue
-        if match[1].casefold() not in defined:
-            raise MeasureError(f"title line names {match[1]}, which no subcircuit defines")
-        if match[1] in views:
-            raise MeasureError(f"cell {match[1]} is titled twice")
-        views[match[1]] = "extracted" if match[2] else "schematic"
+        titles, above = [], index - 1
+        while above >= 0 and (match := CELL_TITLE.match(lines[above])):
+            titles.append(match)
+            above -= 1
+        if not titles:
+            continue
+        names = {match[1] for match in titles}
+        if len(names) != 1:
+            raise MeasureError(f"title lines name {' and '.join(sorted(names))} above one subcircuit")
+        name = names.pop()
+        if name.casefold() not in defined:
+            raise MeasureError(f"title line names {name}, which no subcircuit defines")
+        if name in views:
+            raise MeasureError(f"cell {name} is titled twice")
+        views[name] = "extracted" if any(match[2] for match in titles) else "schematic"
     if not views:
         raise MeasureError("the netlist holds no titled cell")
     return views

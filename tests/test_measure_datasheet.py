@@ -59,6 +59,14 @@ def test_views_of_a_netlist():
     assert views_note(views) == "extracted lna_core, other blocks schematic"
 
 
+def test_views_of_a_netlist_that_the_project_extracted():
+    text = ("* The cells of bench sparams\n* lna_core, extracted by Magic\n.subckt lna_core a b\n.ends lna_core\n"
+            "* bias_gen, extracted by the project\n* bias_gen\n.subckt bias_gen a b\n.ends\n"
+            "* tune_dac\n.subckt tune_dac a b\n.ends\n")
+    assert netlist_views(text) == {"lna_core": "extracted", "bias_gen": "extracted", "tune_dac": "schematic"}
+    assert extracted_count(text) == 2
+
+
 def test_views_note():
     assert views_note({"lna_core": "schematic", "bias_gen": "schematic"}) == "schematic"
     assert views_note({"lna_core": "extracted"}) == "extracted layout"
@@ -71,6 +79,7 @@ def test_views_note():
     "* The cells of bench curves\n.subckt lna_core a b\n.ends\n",
     "",
     "* lna_core\n.subckt lna_core a b\n.ends\n* lna_core\n.subckt lna_core a b\n.ends\n",
+    "* bias_gen, extracted by the project\n* tune_dac\n.subckt bias_gen a b\n.ends\n",
 ])
 def test_views_refuse_garbled(text):
     with pytest.raises(MeasureError):
