@@ -77,30 +77,12 @@ layout-bias:
 layout-plot: layout
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/plot.py
 
-# The macro simulates the leaves from their extractions with each device's parallel fingers
-# merged into one instance, which signoff matches against the schematics. With one instance a
-# finger, as Magic writes them, the macro's wake and stability benches ran past their time
-# limits in CI.
-LEAVES := tune_dac bias_gen
-MERGED := $(LEAVES:%=build/extracted/%.merged.spice)
-
-.PHONY: leaves
-
-leaves: layout
-	for cell in $(LEAVES); do \
-	  $(SIGNOFF) extract signoff/$$cell.toml || exit 1; \
-	  $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
-	done
-
-$(MERGED):
-	$(MAKE) leaves
-
 # ---------------------------------------------------------------- main job
 # The typical-corner S-parameters and the wake-up of the whole macro. The configuration
-# simulates every analog block extracted from build/layout/, so main draws them first.
+# simulates lna_core and output_buffer extracted from build/layout/, so main draws them first.
 MAIN_RUNS := build/main
 
-main: rtl leaves
+main: rtl layout
 	$(SIGNOFF) sim $(CONFIG) sparams wake --corner typ --samples 0 -j $(JOBS) --out $(MAIN_RUNS)
 
 # ---------------------------------------------------------------- datasheet figures from runs
@@ -121,7 +103,7 @@ check: test pending signoff
 test: sequencer-test model-test
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl leaves flow
+signoff: rtl layout flow
 	for cell in $(DRAWN); do $(SIGNOFF) run signoff/$$cell.toml -j $(JOBS) || exit 1; done
 	$(SIGNOFF) run $(CONFIG) -j $(MACRO_JOBS)
 
@@ -155,10 +137,10 @@ PLOT_RUNS := build/plots
 build/layout/lna_core.gds:
 	$(MAKE) layout
 
-plot-curves: build/layout/lna_core.gds $(MERGED)
+plot-curves: build/layout/lna_core.gds
 	$(SIGNOFF) sim benches/plots.toml curves --samples 0 -j 3 --out $(PLOT_RUNS)/curves
 
-plot-wake: rtl build/layout/lna_core.gds $(MERGED) plot-curves
+plot-wake: rtl build/layout/lna_core.gds plot-curves
 	$(SIGNOFF) sim benches/plots.toml wake_trace --corner typ --samples 0 -j 1 --out $(PLOT_RUNS)/wake
 
 plots: plot-curves plot-wake
@@ -177,20 +159,20 @@ CROSSING_BENCHES ?= startup pdown sparams wake
 
 .PHONY: kick-montecarlo kick-step crossings
 
-kick-montecarlo: $(MERGED)
+kick-montecarlo:
 	KICK_SAMPLES=$(SAMPLES) KICK_REPORT=$(CURDIR)/doc/kick_montecarlo.txt \
 	  $(SIGNOFF) sim benches/kick_montecarlo.toml kick_montecarlo --corner typ -j 1 --out build/signoff/kick_montecarlo
 
 # The stability bench's kick at 2 ps and at its own step, codes 0 and 15, at every corner.
 KICK_CORNERS ?= typ slow_cold slow_hot fast_cold fast_hot
 
-kick-step: $(MERGED)
+kick-step:
 	$(SIGNOFF) sim benches/kick_step.toml kick_step --corner $(shell echo $(KICK_CORNERS) | tr ' ' ',') \
 	  --samples 0 -j 3 --out build/signoff/kick_step
 	PYTHONPATH=.:benches $(PYTHON) benches/kick_step_report.py doc/kick_step.txt $(KICK_CORNERS)
 
 # A missed row makes signoff sim exit non-zero, so every crossing runs before the target fails.
-crossings: rtl $(MERGED)
+crossings: rtl
 	rm -rf build/crossings
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do \

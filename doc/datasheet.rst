@@ -492,11 +492,17 @@ by layout/output_buffer.py on the same block module. Each follower sits in its o
 p-well (nBuLay under an NWell ring on vdd) with its body on its output, the two wells mirrored
 about the axis, and the sinks are interdigitated. ``signoff run signoff/output_buffer.toml``
 finds no DRC error, matches LVS, and meets the buffer's own gain row (at least -6 dB into the
-mixer and a 50 ohm port) at the same three corners. Both drawn cells are extracted in every RF
-row of section 3, and the sparams bench counts them in its own netlist (``extracted_cells``,
-at least 2), because signoff's tables label every row of the macro "on the schematic". The
-wiring of each RF net, its capacitance against the estimate and where the drawing loss goes
-are given in the design notes, section 7.
+mixer and a 50 ohm port) at the same three corners. tune_dac and bias_gen are drawn as leaves
+by layout/tune_dac.py and layout/bias_gen.py in the same way. Each has its own configuration,
+which finds no DRC error, matches LVS, and meets one row of the block alone at the same three
+corners: the DAC's least step between adjacent codes (at least 6 mV) and the tune current's
+shift over supply (at most 8 %). lna_core and output_buffer are extracted in every row of
+section 3, and the sparams bench counts them in its own netlist (``extracted_cells``, at least
+2), because signoff's tables label every row of the macro "on the schematic". The leaves are
+simulated there from their schematics, because with their extractions the macro's transient
+benches took the sign-off past its time target (design notes, section 7.9). The wiring of each
+RF net, its capacitance against the estimate and where the drawing loss goes are given in the
+design notes, section 7.
 
 .. drawn-cell areas begin
 

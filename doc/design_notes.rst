@@ -956,17 +956,17 @@ that the schematic carried before drawing, and the target is 1.5 times that.
      - 67 / 55
      - 28.6 / 28.3
      - 19.7 / 19.7
-     - 24.4 / 22.1
+     - 24.4 / 22.2
      - 72.7 / 70.2
      - 20, 30
      - missed
    * - peak-1 port
      - 92 / 92
-     - 64 / 64
-     - 15.1 / 15.1
+     - 63 / 63
+     - 15.0 / 15.1
      - 0.9 / 0.9
-     - 18.8 / 19.5
-     - 34.8 / 35.5
+     - 19.8 / 18.4
+     - 35.7 / 34.4
      - 15, 22.5
      - missed
    * - peak-1 X
@@ -974,35 +974,35 @@ that the schematic carried before drawing, and the target is 1.5 times that.
      - 21 / 21
      - 2.2 / 2.2
      - 0.5 / 0.5
-     - 7.9 / 7.9
-     - 10.6 / 10.6
+     - 7.9 / 7.4
+     - 10.6 / 10.1
      - 5, 7.5
      - missed
    * - stage-2 gate
-     - 67 / 56
-     - 62 / 51
-     - 17.0 / 16.8
+     - 66 / 58
+     - 61 / 50
+     - 17.2 / 16.6
      - 0.1 / 0.1
-     - 9.6 / 7.8
-     - 26.8 / 24.8
+     - 8.0 / 9.7
+     - 25.3 / 26.4
      - 20, 30
      - met
    * - out
-     - 77 / 66
+     - 76 / 65
      - 63 / 52
-     - 17.3 / 16.5
+     - 16.8 / 16.8
      - 0.2 / 0.2
-     - 9.9 / 10.9
-     - 27.4 / 27.6
+     - 11.8 / 9.1
+     - 28.8 / 26.1
      - 20, 30
      - met
    * - peak-2 port
      - 112 / 112
-     - 71 / 71
-     - 27.0 / 27.1
+     - 70 / 70
+     - 27.1 / 27.0
      - 2.9 / 2.9
-     - 19.9 / 18.7
-     - 49.9 / 48.7
+     - 18.6 / 20.1
+     - 48.7 / 50.1
      - 15, 22.5
      - missed
    * - peak-2 X
@@ -1010,8 +1010,8 @@ that the schematic carried before drawing, and the target is 1.5 times that.
      - 24 / 24
      - 3.3 / 3.3
      - 0.9 / 0.9
-     - 9.5 / 9.5
-     - 13.8 / 13.8
+     - 9.3 / 9.5
+     - 13.6 / 13.8
      - 5, 7.5
      - missed
 
@@ -1025,16 +1025,15 @@ drawing. The ports carry the Metal5 bottom plates of the 26 and 40 um coupling c
 the substrate.
 
 The bias and control lines cross the RF channels at right angles, except where their tracks run
-beside an RF pair in the same channel. With the p and n tracks of a pair in fixed rows, the
-line coupled unequally to the nearer one: vbp gave 4.6 fF to mid_p and 7.3 fF to mid_n, pd 0.9
-and 0.5 fF to the peak-1 ports and 0.4 and 0.7 fF to the peak-2 ports, and vtune 0.20 and 0.23
-fF to the outputs. A vbp track between mid_p and mid_n balanced it (14.1 and 12.2 fF), and pd
-between the port tracks balanced it within 2 %, but both put two to thirteen times more
-capacitance on the RF nets. The pairs beside a line (mid, both ports, and the stage-2 gates and
-outputs) now swap rows at the axis, one crossing on Metal2 and the other on Metal4, so the
-channel mirrors about the axis. The table below gives the couplings that were above 0.05 fF
-and outside 10 % before the swap, from a scratch sum of the extracted capacitors between each
-line and each half.
+beside an RF pair in the same channel. With the p and n tracks of a pair in fixed rows, a line
+couples unequally to the nearer one. vbp gave 4.6 fF to mid_p and 7.3 fF to mid_n. A vbp track
+between mid_p and mid_n balanced it (14.1 and 12.2 fF), and pd between the port tracks
+balanced its coupling within 2 %, but both put two to thirteen times more capacitance on the RF
+nets. The mid pair now swaps rows at the axis, one crossing on Metal2 and the other on Metal4,
+so vbp runs beside each for the same length. The same swap was tried on the port pairs of both
+inductors and on the stage-2 gate and output pairs, and on the stage-1 gate pair. The table
+below gives the couplings that are above 0.05 fF and outside 10 % with fixed rows, from a
+scratch sum of the extracted capacitors between each line and each half.
 
 .. list-table::
    :header-rows: 1
@@ -1045,30 +1044,32 @@ line and each half.
      - Swapped rows, p / n (fF)
    * - vbp, mid
      - 4.56 / 7.30
-     - 6.82 / 6.73
+     - 6.82 / 6.73 (drawn)
    * - pd, peak-1 port
-     - 0.89 / 0.46
+     - 0.89 / 0.46 (drawn)
      - 0.80 / 0.76
    * - pd, peak-2 port
-     - 0.38 / 0.72
+     - 0.38 / 0.72 (drawn)
      - 0.63 / 0.60
    * - vtune, out
-     - 0.20 / 0.23
+     - 0.20 / 0.23 (drawn)
      - 0.20 / 0.20
    * - vtune, stage-2 gate
-     - 0.14 / 0.17
+     - 0.14 / 0.17 (drawn)
      - 0.14 / 0.14
    * - vbp, stage-1 gate
-     - 0.23 / 0.27
+     - 0.23 / 0.27 (drawn)
      - 0.23 / 0.27
 
-Every coupling is now within 10 % but vbp to the stage-1 gates, 0.04 fF apart. Swapping the
-stage-1 gate pair as well left that figure where it was and cost 0.04 dB, so the gates keep
-fixed rows, and the residue was not traced further. The swaps cost 0.06 dB of Sdd21 at typ
-(12.84 against 12.89 dB at code 8) and 0.05 dB at slow_hot (9.62 against 9.67 dB at code 12),
-from ``signoff sim signoff/gonpeak.toml sparams`` at each corner with lna_core and the output
-buffer extracted and the other blocks from their schematics, because the pairs' couplings
-to the nodes beside them now differ from the fixed rows. Each swap alone cost 0.03 to 0.04 dB.
+The swapped mid pair costs nothing (12.90 dB of Sdd21 at typ, code 8, against 12.89 dB), but
+each of the other swaps cost 0.03 to 0.04 dB, and all of them together 0.11 dB at typ and
+0.05 dB at slow_hot (``signoff sim signoff/gonpeak.toml sparams`` at each corner, lna_core and
+the output buffer extracted). With all of them the worst of the eight mismatch samples fell to
+11.996 dB against the 12 dB row, where the mid swap alone leaves 12.05 dB. Only the mid pair
+swaps, so pd still couples unequally to the ports, by 0.43 and 0.34 fF, and vtune to the
+stage-2 pairs by 0.03 fF. pd is a DC line held by a 2 um inverter and vtune is decoupled by
+0.2 pF, so these differences carry no RF signal. vbp to the stage-1 gates stays 0.04 fF apart
+with either order of their tracks, and was not traced further.
 
 7.3 Where the drawing loss goes
 -------------------------------
@@ -1176,8 +1177,8 @@ ports).
 The drawn macro sits 2.84 dB below its schematic at typ and 3.84 dB at slow_hot, each at its
 own pick, against the 1 dB target.
 
-The slow_cold ripple was then tried against the DAC's centre and step once the core's pairs
-swapped rows (section 7.2), with ``signoff sim signoff/gonpeak.toml sparams`` at slow_cold and
+The slow_cold ripple was then tried against the DAC's centre and step once the core's RF pairs
+all swapped rows (section 7.2), with ``signoff sim signoff/gonpeak.toml sparams`` at slow_cold and
 typ on scratch edits of spice/tune_dac.sp. The table below gives the result. No replica width
 or string step brings the ripple under 2 dB, because the inductance drifts from the tester's
 conditions to 1.08 V and -40 C (section 6.7) by more than a code's worth.
@@ -1326,3 +1327,111 @@ the same figures. In the first, the stability bench's decks, which run at nice 1
 wake transients, were the last to finish at every corner, 1326 to 1418 s after the first file
 of their run folders. The 247 s between the two runs was not explained, and the time was not
 split further.
+
+7.9 Tune DAC and bias generator drawn as leaves
+-----------------------------------------------
+
+tune_dac and bias_gen are drawn by layout/tune_dac.py and layout/bias_gen.py with the same
+fixed placement on the blocks of layout/pcell.py, so every analog block of the macro is drawn.
+In the DAC the 15 muxes of the switch tree stand in one
+column in tree order at a 4 um pitch, so each mux sits between the two it selects from. The 17
+string segments stand beside the column, all the same way up at the row pitch with a shorted
+dummy at each end, and each tap lies level with its row. Both 12 um capacitors lie over the
+upper rows and the replica, which are drawn no higher than Metal4. In the bias generator the
+three 26 um capacitors hang from the top edge over the diode row, where the vb and vbn units
+each fill one row and the four vbg units share an isolated p-well, and the 36 um vbp capacitor
+stands beside them. Each reference's PMOS pair sits side by side with its cascode copy and its
+first mirror copy next to it. The kit's rsil PCell draws no bends, so the rsil quarter of the
+tune reference's resistor is drawn by hand in four legs, cut so that Magic reads the
+schematic's 72 um. A first draft drew the tune cascode's 32 um diode in 8 fingers instead of
+the schematic's 2, which alone raised the tune current by 2 %; every device now keeps the
+schematic's finger count.
+
+Each leaf has a configuration of kind analog with the three corners of the other drawn cells
+and one row of its own, which locks nothing. The table below gives them from ``signoff run
+signoff/tune_dac.toml`` and ``signoff run signoff/bias_gen.toml`` in the clean-clone CI run of
+this revision. Both end SIGNOFF PASS with zero DRC errors and an LVS match.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 40 10 10 10 10
+
+   * - Cell
+     - Area (um2)
+     - Row
+     - typ
+     - slow_cold
+     - fast_hot
+     - Limit
+   * - tune_dac
+     - 2,378
+     - least step between adjacent codes, string fed by an ideal 25 uA sink (mV)
+     - 9.46
+     - 10.26
+     - 8.67
+     - at least 6
+   * - bias_gen
+     - 12,771
+     - largest shift of the tune current into 0.6 V over 1.08 to 1.32 V from its value at 1.2 V (%)
+     - 4.05
+     - 5.67
+     - 3.27
+     - at most 8
+
+The bias generator's row is looser than the 2 % that the inductance-tracking target asks of
+the stage-2 tune current (section 6.3), which stays in signoff/pending.
+
+Magic writes one MOS instance a finger, 343 in bias_gen and 278 in tune_dac against 80 and 94
+devices in their schematics. With those netlists in the macro, the first clean-clone CI run
+failed: the wake bench at typ passed its 20-minute limit and the stability bench its
+30-minute limit. A script then joined each device's parallel fingers into one instance of
+their summed width, finger count and junction areas, kept every extracted capacitor, and was
+given to signoff as the leaves' own extraction, which signoff matched against the schematics.
+Run alone on one thread, the wake bench at typ took 754 s with both leaves from their
+schematics, 791 s with the merged netlists, and more than 933 s with Magic's, when it was
+stopped. The macro's figures at typ did not move at the digits given, start-up at typ went
+from 21.3 to 19.1 ns and wake-up from 282.7 to 285.2 ns. The second clean-clone CI run with the
+merged leaves still took 1854 s, over the 30-minute target, because every transient bench ran
+about a fifth longer (stability 1480 s against 1260 s, wake 830 s against 680 s). The planted
+fault startup_removed, a patch of spice/bias_gen.sp, could no longer be caught either, because
+the extracted bias generator keeps its start-up and no longer matches the patched schematic.
+The macro therefore simulates tune_dac and bias_gen from their schematics again, and each leaf
+is signed off on its own. The pending row leaves_in_macro holds this.
+
+The mismatch samples moved with the leaves' netlists. The kit draws mismatch per device
+instance in the order of the netlist, with signoff's fixed seed for each sample, so the draws
+that fall on the core and the buffer change whenever a leaf's instances change, although the
+circuit is the same. The table below gives the worst of the eight samples at typ for each
+netlist (``signoff sim signoff/gonpeak.toml sparams --corner typ``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Netlist
+     - Sdd21 worst (dB)
+     - Ripple worst (dB)
+   * - lna_core and buffer extracted, fixed rows (CI of the last revision)
+     - 12.05 (sample 5)
+     - 1.96 (sample 5)
+   * - the same, with bias_gen extracted
+     - 12.24 (sample 7)
+     - 2.04 (sample 7)
+   * - every RF pair swapped, with tune_dac extracted
+     - 11.82 (sample 5)
+     - 2.04 (sample 5)
+   * - every RF pair swapped, every analog block from Magic's netlists
+     - 12.37 (sample 7)
+     - 1.995 (sample 5)
+   * - every RF pair swapped, leaves merged
+     - 12.30 (sample 8)
+     - 1.983 (sample 8)
+   * - every RF pair swapped, lna_core and buffer extracted
+     - 11.996 (sample 5)
+     - 1.92 (sample 5)
+   * - mid pair swapped, lna_core and buffer extracted (signed off)
+     - 12.05 (sample 5)
+     - 1.96 (sample 5)
+
+Three of the seven draws miss one of the two rows, so their margin against mismatch is thin,
+although the nominal figures are 0.9 dB and 0.2 dB inside the limits.

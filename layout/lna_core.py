@@ -367,7 +367,6 @@ to_spine("vss", S["vss"], reached["vss"], 0.8)
 
 # channel AB: stage-1 gates and outputs, and vbp
 # The output pair swaps rows at the axis, so vbp lies beside mid_p and mid_n for the same length.
-# Each RF pair in channels B, C and E swaps the same way for pd and vtune.
 AB = {"xstage1.gate_p": -45.0, "xstage1.gate_n": -45.65, "mid_p": (-46.95, -46.3),
       "mid_n": (-46.3, -46.95), "vbp": -47.8}
 reached = channel(-43.5, "down", AB)
@@ -398,8 +397,7 @@ to_spine("vss", P["vss"], reached["vss"], 0.8)
 
 # channel B: peak 1, its coupling capacitor's lower plate and its cross pair
 B = {"vtune": -77.5, "xpeak1.vcg": -78.2, "pd": -78.9, "xpeak1.x_p": -79.6, "xpeak1.x_n": -79.6,
-     "xpeak1.port_p": (-80.35, -81.1), "xpeak1.port_n": (-81.1, -80.35), "xpeak1.gate_p": -81.85,
-     "xpeak1.gate_n": -82.6}
+     "xpeak1.port_p": -80.35, "xpeak1.port_n": -81.1, "xpeak1.gate_p": -81.85, "xpeak1.gate_n": -82.6}
 reached = {}
 for edge, facing in ((-77.0, "down"), (-78.0, "down"), (-85.0, "up"), (-86.2, "up"), (-84.98, "up")):
     for net, xs in channel(edge, facing, B).items():
@@ -407,11 +405,10 @@ for edge, facing in ((-77.0, "down"), (-78.0, "down"), (-85.0, "up"), (-86.2, "u
 Y_QUAD1_BOTTOM = Y_QUAD1 - quad1.outline.height()
 for net, x in ends_at(Y_QUAD1_BOTTOM, "down"):
     if net != "vdd":
-        riser(net, x, Y_QUAD1_BOTTOM, side_y(B[net], x), low="Metal2")
+        riser(net, x, Y_QUAD1_BOTTOM, B[net], low="Metal2")
         reached[net].append(x)
-for net in ("xpeak1.x_p", "xpeak1.x_n", "xpeak1.gate_p", "xpeak1.gate_n"):
+for net in ("xpeak1.x_p", "xpeak1.x_n", "xpeak1.port_p", "xpeak1.port_n", "xpeak1.gate_p", "xpeak1.gate_n"):
     track(net, B[net], reached[net])
-twisted("xpeak1.port_p", "xpeak1.port_n", B["xpeak1.port_p"], reached["xpeak1.port_p"], reached["xpeak1.port_n"])
 for net in ("vtune", "xpeak1.vcg", "pd"):
     to_spine(net, B[net], reached[net])
 
@@ -422,14 +419,13 @@ reached = channel(-109.33, "up", {"vss": -108.5})
 to_spine("vss", -108.5, reached["vss"], 0.8)
 
 # channel C: stage-2 gates and outputs
-C = {"xstage2.gate_p": (-116.0, -116.7), "xstage2.gate_n": (-116.7, -116.0), "outp": (-117.4, -118.1),
-     "outn": (-118.1, -117.4)}
+C = {"xstage2.gate_p": -116.0, "xstage2.gate_n": -116.7, "outp": -117.4, "outn": -118.1}
 reached = {}
 for edge, facing in ((-114.5, "down"), (-115.5, "down"), (-120.5, "up"), (-121.5, "up")):
     for net, xs in channel(edge, facing, C).items():
         reached.setdefault(net, []).extend(xs)
-twisted("xstage2.gate_p", "xstage2.gate_n", C["xstage2.gate_p"], reached["xstage2.gate_p"], reached["xstage2.gate_n"])
-twisted("outp", "outn", C["outp"], reached["outp"], reached["outn"])
+for net in C:
+    track(net, C[net], reached[net])
 
 # vb reaches the top of each stage-2 bias resistor above channel C
 Y_VB = Y_C + 11.02
@@ -456,8 +452,7 @@ for net, xs in channel(-139.2, "up", F, only={"vdd"}).items():
 to_spine("vdd", F["vdd"], reached["vdd"], 0.5)
 
 # channel E: peak 2, its cross pair and capacitors, and its coupling capacitor's lower plate
-E = {"xpeak2.gate_p": -147.3, "xpeak2.gate_n": -148.1, "xpeak2.port_p": (-149.7, -148.9),
-     "xpeak2.port_n": (-148.9, -149.7),
+E = {"xpeak2.gate_p": -147.3, "xpeak2.gate_n": -148.1, "xpeak2.port_p": -148.9, "xpeak2.port_n": -149.7,
      "xpeak2.x_p": -150.5, "xpeak2.x_n": -150.5, "pd": -151.3, "xpeak2.vcg": -152.1, "vtune": -152.9}
 reached = {}
 for edge, facing in ((-146.8, "down"), (-153.6, "up"), (-156.8, "up"), (-157.8, "up")):
@@ -465,16 +460,15 @@ for edge, facing in ((-146.8, "down"), (-153.6, "up"), (-156.8, "up"), (-157.8, 
         reached.setdefault(net, []).extend(xs)
 for net, x in ends_at(-139.2, "up"):
     if net != "vdd":
-        riser(net, x, -139.2, side_y(E[net], x), low="Metal2")
+        riser(net, x, -139.2, E[net], low="Metal2")
         reached[net].append(x)
 for side, ends in zip("pn", couple2):
     x = ends[f"xpeak2.port_{side}"][0][0]
     # The riser starts on the capacitor's own Metal4 pad under its lower plate.
-    riser(f"xpeak2.port_{side}", x, Y_COUPLE2 + 0.5, side_y(E[f"xpeak2.port_{side}"], x), low=None)
+    riser(f"xpeak2.port_{side}", x, Y_COUPLE2 + 0.5, E[f"xpeak2.port_{side}"], low=None)
     reached[f"xpeak2.port_{side}"].append(x)
-for net in ("xpeak2.x_p", "xpeak2.x_n", "xpeak2.gate_p", "xpeak2.gate_n"):
+for net in ("xpeak2.x_p", "xpeak2.x_n", "xpeak2.port_p", "xpeak2.port_n", "xpeak2.gate_p", "xpeak2.gate_n"):
     track(net, E[net], reached[net])
-twisted("xpeak2.port_p", "xpeak2.port_n", E["xpeak2.port_p"], reached["xpeak2.port_p"], reached["xpeak2.port_n"])
 for net in ("vtune", "xpeak2.vcg", "pd"):
     to_spine(net, E[net], reached[net])
 
@@ -510,7 +504,7 @@ for net in ("inp", "inn"):
 for net in ("outp", "outn"):
     x = max(reached_x for reached_x in [abs(x) for end_net, x in ends_at(-120.5, "up") if end_net == net])
     x = -x if net == "outp" else x
-    pcell.pin(top, net, "Metal3", x - 0.3, side_y(C[net], x) - 0.175, x + 0.3, side_y(C[net], x) + 0.175)
+    pcell.pin(top, net, "Metal3", x - 0.3, C[net] - 0.175, x + 0.3, C[net] + 0.175)
 
 ROUTES.parent.mkdir(parents=True, exist_ok=True)
 ROUTES.write_text("# net                    drawn um  longest run um\n"

@@ -77,9 +77,10 @@ cell.
 The transient tone gain is taken against half the source's open-circuit voltage, as Sdd21 is.
 The RF benches use ngspice's own `.sp` analysis with the kit's models for the 4-port, and
 scikit-rf with a mixed-mode transform for Sdd21, Sdd11 and Rollett K. The plots in doc/ are
-drawn by `make plots` from its own runs with both drawn cells extracted, `doc/oppoint.txt`
+drawn by `make plots` from its own runs with every analog block extracted, `doc/oppoint.txt`
 (`make oppoint`) holds the operating-point tables of the schematic, and
-`doc/lna_core_layout.png` and `doc/output_buffer_layout.png` show the drawn cells.
+`doc/lna_core_layout.png`, `doc/output_buffer_layout.png`, `doc/tune_dac_layout.png` and
+`doc/bias_gen_layout.png` show the drawn cells.
 `signoff/pending` lists every row not yet met with its reason, and `doc/design_notes.rst` the
 design failures met so far.
 
