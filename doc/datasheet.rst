@@ -150,7 +150,7 @@ in parallel with a 50 ohm port behind a DC block. The five corners are listed be
 
 The table below gives each figure at typ and its least and greatest value over the five corners,
 and over eight fixed-seed mismatch samples at typ where a row asks for them. Every figure comes
-from the clean-clone CI run (``.ci/run`` on a fresh clone of this release, 23 December 2026),
+from the clean-clone CI run (``.ci/run`` on a fresh clone of this release, 24 December 2026),
 with lna_core and output_buffer simulated from their extracted layouts (capacitance only) and
 bias_gen, tune_dac and the logic cells from their schematics. The RF rows are taken at the code
 that the production trim picks (section 4). A row marked open misses its limit at some corner
@@ -168,7 +168,7 @@ and stands in signoff/pending (section 10).
      - Limit
      - Status
    * - Sdd21, 3.1 to 4.8 GHz, trimmed code (dB)
-     - 12.89
+     - 12.90
      - 9.67
      - 14.20
      - slow_hot
@@ -177,12 +177,12 @@ and stands in signoff/pending (section 10).
    * - Sdd21 over 8 mismatch samples at typ (dB)
      -
      - 12.05
-     - 13.28
+     - 13.29
      - sample 5
      - at least 12
      - met
    * - Gain ripple after trim (dB)
-     - 1.81
+     - 1.82
      - 1.33
      - 2.32
      - slow_cold
@@ -198,21 +198,21 @@ and stands in signoff/pending (section 10).
    * - Noise figure at 4.8 GHz, from .noise (dB)
      - 5.87
      - 4.62
-     - 7.54
+     - 7.53
      - slow_hot
      - at most 6
      - open
    * - Sdd11, 3.1 to 4.8 GHz (dB)
      - -7.89
      - -9.50
-     - -6.07
+     - -6.06
      - slow_hot
      - at most -7
      - open
    * - Mixed-mode Rollett K, 0.1 to 20 GHz, every code
-     - 59.3
+     - 59.4
      - 47.6
-     - 87.2
+     - 87.3
      - fast_cold
      - at least 1
      - met
@@ -232,8 +232,8 @@ and stands in signoff/pending (section 10).
      - met
    * - Tone gain after wake-up, reset code (dB)
      - 14.25
-     - 11.36
-     - 14.93
+     - 11.37
+     - 14.94
      - slow_hot
      - at least 12
      - open
@@ -259,7 +259,7 @@ and stands in signoff/pending (section 10).
      - at most 37
      - met
    * - Sdd21, trimmed code, typ only (dB)
-     - 12.89
+     - 12.90
      -
      -
      -
@@ -294,9 +294,8 @@ copies them from another sparams run folder, here that of the clean-clone CI run
 
 .. trim input begin
 
-The table below gives the picker's input from the sparams run at typ in ``signoff run
-signoff/gonpeak.toml`` (extracted lna_core, output_buffer, other blocks schematic), where it
-picked code 8.
+The table below gives the picker's input from the sparams run at typ in ``make main`` (extracted
+lna_core, output_buffer, other blocks schematic), where it picked code 8.
 
 .. list-table::
    :header-rows: 1
@@ -313,7 +312,7 @@ picked code 8.
    * - 1
      - -4.02
      - 9
-     - 0.70
+     - 0.71
    * - 2
      - -3.64
      - 10
@@ -519,15 +518,24 @@ The table below gives the area of each drawn cell from its own sign-off run.
    * - lna_core
      - 28,404
      - PASS
-     - 1298866054f5e70a
+     - 77083a3bddec614b
    * - output_buffer
      - 8,983
      - PASS
-     - 8c11fd8d5a0266f2
+     - 70a34e4224171001
+   * - tune_dac
+     - 2,378
+     - PASS
+     - 0b8dcab0a597d2cd
+   * - bias_gen
+     - 12,771
+     - PASS
+     - 312974fb55bac0c8
 
 The areas were copied by ``make datasheet-area`` from the report.json of ``signoff run
-signoff/lna_core.toml`` and ``signoff run signoff/output_buffer.toml`` (signoff 1.6c), run on
-the layouts whose digests are given.
+signoff/lna_core.toml``, ``signoff run signoff/output_buffer.toml``, ``signoff run
+signoff/tune_dac.toml`` and ``signoff run signoff/bias_gen.toml`` (signoff 1.6c), run on the
+layouts whose digests are given.
 
 .. drawn-cell areas end
 
@@ -751,8 +759,9 @@ table below lists what the sign-off runs.
        against the one just built; and the planted faults startup_removed,
        trim_bits_reversed and synchroniser_bypassed
 
-The clean-clone run took 25.8 minutes (1545 s) on 8 cores, within the target of 30 minutes: 21 minutes for
-the rows of the macro and 3 for its three planted faults. The stability bench's decks run at
+The clean-clone run took 26.2 minutes (1571 s) on 8 cores, within the target of 30 minutes: 21
+minutes for the rows of the macro and 3 for its three planted faults, and under a minute for
+the four drawn cells' own sign-off runs. The stability bench's decks run at
 nice 19 beside the wake transients, so they finish last (design notes, section 3.4).
 
 Three longer runs are kept outside CI, and their records are under doc/. ``make
@@ -782,7 +791,7 @@ linearity beyond the model's 1 dB compression point was not simulated.
 The rows below still miss their limits and stand in signoff/pending with their best figures.
 Each was attempted at least three times, and the attempts are recorded in the design notes
 (doc/design_notes.rst, sections 4.7 to 4.9, 6.7 and 7). The compact drawing of the core sits
-2.84 dB below its schematic at typ and 3.84 dB at slow_hot, and most of the loss lies inside
+2.83 dB below its schematic at typ and 3.84 dB at slow_hot, and most of the loss lies inside
 the devices and under the coupling capacitors, so the slow corners stay short.
 
 .. list-table::
@@ -792,20 +801,20 @@ the devices and under the coupling capacitors, so the slow corners stay short.
    * - Row
      - Figure and reason
    * - Sdd21
-     - 9.67 dB at slow_hot and 10.33 dB at slow_cold, against 12. The schematic gives 13.51 dB
+     - 9.67 dB at slow_hot and 10.34 dB at slow_cold, against 12. The schematic gives 13.51 dB
        at slow_hot.
    * - Gain ripple
      - 2.32 dB at slow_cold, where the code trimmed at 1.2 V and 27 C does not hold at 1.08 V
        and -40 C.
    * - Noise figure
-     - 7.54 dB at slow_hot and 6.23 dB at slow_cold. The schematic gives 6.67 dB at slow_hot,
+     - 7.53 dB at slow_hot and 6.23 dB at slow_cold. The schematic gives 6.67 dB at slow_hot,
        because the input match and the noise figure trade against each other at 85 C and 1.08 V
        (design notes, section 6.5).
    * - Sdd11
-     - -6.07 dB at slow_hot and -6.25 dB at slow_cold. The schematic gives -7.15 dB at
+     - -6.06 dB at slow_hot and -6.25 dB at slow_cold. The schematic gives -7.15 dB at
        slow_hot.
    * - Tone gain after wake-up
-     - 11.36 dB at slow_hot, following the Sdd21 shortfall.
+     - 11.37 dB at slow_hot, following the Sdd21 shortfall.
 
 Design targets of the project's own, from ``make oppoint`` on the schematic, also stand open:
 the saturation margin of the inductors' replica and common-gate devices and of the stage-1 load
@@ -815,6 +824,12 @@ currents and stage-1 gm over the corners (within 10 %), the inductors' lift of t
 reuse, which no size fits.
 
 The drawing's own targets stand open as well. The drawn macro sits more than 1 dB below its
-schematic, the mid, port and X nodes carry more than 1.5 times their estimated wiring, three
-bias and control lines couple unequally to the two halves of an RF pair, and tune_dac and
-bias_gen are simulated from their schematics and not drawn yet (design notes, section 7).
+schematic, the mid, port and X nodes carry more than 1.5 times their estimated wiring, and pd,
+vtune and vbp couple unequally, by less than 0.5 fF, to the two halves of the ports, the
+stage-2 pairs and the stage-1 gates. tune_dac and bias_gen are drawn and signed off on their
+own but simulated in the macro from their schematics (design notes, sections 7.2 and 7.9).
+
+The mismatch rows are met over the eight samples of the sign-off, but by 0.05 dB of Sdd21 and
+0.04 dB of ripple. The kit draws mismatch per instance in netlist order, and netlists that hold
+the same circuit with other instances drew samples that missed either row by up to 0.18 dB
+(design notes, section 7.9).

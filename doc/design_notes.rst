@@ -1177,8 +1177,8 @@ ports).
 The drawn macro sits 2.84 dB below its schematic at typ and 3.84 dB at slow_hot, each at its
 own pick, against the 1 dB target.
 
-The slow_cold ripple was then tried against the DAC's centre and step once the core's RF pairs
-all swapped rows (section 7.2), with ``signoff sim signoff/gonpeak.toml sparams`` at slow_cold and
+The slow_cold ripple was then tried against the DAC's centre and step with every RF pair of the
+core swapped (section 7.2), with ``signoff sim signoff/gonpeak.toml sparams`` at slow_cold and
 typ on scratch edits of spice/tune_dac.sp. The table below gives the result. No replica width
 or string step brings the ripple under 2 dB, because the inductance drifts from the tester's
 conditions to 1.08 V and -40 C (section 6.7) by more than a code's worth.
@@ -1265,10 +1265,10 @@ bench runs. A first guess of the logic's reset state (.nodeset) was not tried.
 --------------------------------------------
 
 The table below gives the RF and tone-gain rows with the compact lna_core and output buffer
-extracted, from a clean-clone ``.ci/run`` of this revision (``signoff run
-signoff/gonpeak.toml``, sparams and wake benches). Over the eight mismatch samples at typ,
-Sdd21 is 12.05 dB and the ripple 1.96 dB at worst (sample 5), so both mismatch rows are met
-again.
+extracted and the mid pair swapped (section 7.2), from the clean-clone ``.ci/run`` of this
+revision (``signoff run signoff/gonpeak.toml``, sparams and wake benches). Over the eight
+mismatch samples at typ, Sdd21 is 12.05 dB and the ripple 1.96 dB at worst (sample 5), so both
+mismatch rows are met again.
 
 .. list-table::
    :header-rows: 1
@@ -1283,14 +1283,14 @@ again.
      - Tone gain (dB)
    * - typ
      - 8
-     - 12.89
-     - 1.81
+     - 12.90
+     - 1.82
      - 5.87
      - -7.89
      - 14.25
    * - slow_cold
      - 12
-     - 10.33
+     - 10.34
      - 2.32
      - 6.23
      - -6.25
@@ -1299,34 +1299,33 @@ again.
      - 12
      - 9.67
      - 1.94
-     - 7.54
-     - -6.07
-     - 11.36
+     - 7.53
+     - -6.06
+     - 11.37
    * - fast_cold
      - 4
      - 14.20
      - 1.73
      - 4.62
      - -9.50
-     - 14.93
+     - 14.94
    * - fast_hot
      - 4
-     - 13.60
+     - 13.61
      - 1.33
      - 5.81
-     - -9.01
+     - -9.02
      - 13.49
 
 7.8 CI time of the compact drawing
 ----------------------------------
 
-Two clean-clone ``.ci/run`` runs of this revision, the second after the documents alone had
-changed, took 1792 and 1545 s on 8 cores, within the 30-minute target, against 1719 s before.
-The macro's rows took 1421 and 1271 s and its planted faults 220 and 195 s, and both runs gave
-the same figures. In the first, the stability bench's decks, which run at nice 19 beside the
-wake transients, were the last to finish at every corner, 1326 to 1418 s after the first file
-of their run folders. The 247 s between the two runs was not explained, and the time was not
-split further.
+The clean-clone ``.ci/run`` of the final revision took 1571 s on 8 cores, within the 30-minute
+target: 1235 s for the macro's rows, 207 s for its planted faults, and under a minute for the
+four drawn cells' own sign-off runs. Earlier runs of the compact drawing took 1545 to 1792 s
+with the same figures. In those the stability bench's decks, which run at nice 19 beside the
+wake transients, were the last to finish at every corner, and the spread between runs was not
+explained.
 
 7.9 Tune DAC and bias generator drawn as leaves
 -----------------------------------------------
@@ -1435,3 +1434,50 @@ netlist (``signoff sim signoff/gonpeak.toml sparams --corner typ``).
 
 Three of the seven draws miss one of the two rows, so their margin against mismatch is thin,
 although the nominal figures are 0.9 dB and 0.2 dB inside the limits.
+
+7.10 Rows out of reach
+----------------------
+
+The rows below are still missed with lna_core and the output buffer extracted. Each has at least
+three recorded attempts, and the analysis of each puts it out of reach of this circuit at 1.08 V
+without a change of architecture. The figures are the best extracted ones, from the clean-clone
+``.ci/run`` of this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 20 40 26
+
+   * - Row
+     - Best extracted, worst corner
+     - Attempts (section)
+     - Why it is out of reach
+   * - Sdd21
+     - 9.67 dB at slow_hot (10.34 at slow_cold)
+     - stage-2 device widened (4.7); stage-2 load raised by 15 % (4.8); 15 % more stage-1
+       current, copies at the stage's conditions and the supply fix (6.7); second floorplan
+       (4.8) and compact drawing (7.1 to 7.3)
+     - the schematic gives 13.51 dB at slow_hot, and the drawn macro sits 3.84 dB below it;
+       with every wiring capacitor of the core deleted it still sits 0.9 dB below (7.3)
+   * - Ripple
+     - 2.32 dB at slow_cold
+     - stronger stage-1 inductor and rsil shares (4.5, 4.7); supply fix and DAC replicas
+       (6.3, 6.6, 6.7); DAC replica and string step on the drawn core (7.4); self-cascoded
+       reference (4.9), which met the row but failed start-up
+     - the stage-2 inductance drifts by +9 % from the tester's conditions to 1.08 V and -40 C,
+       more than a code's worth, and no DAC centre or step holds it (7.4)
+   * - Noise figure
+     - 7.53 dB at slow_hot
+     - 15 % more stage-1 current (4.7, 6.7); stage currents restored at slow_hot and a 240 um
+       load (6.7); feedback resistor against Sdd11 (6.5); current reuse in stage 1 (6.1)
+     - the schematic gives 6.67 dB at slow_hot; the stage-1 device and its PMOS load carry equal
+       shares of the excess noise, and at 1.08 V the load cannot run at a lower gm (4.8)
+   * - Sdd11
+     - -6.06 dB at slow_hot
+     - Cgd neutralisation (4.7, 6.5); feedback rppd of 4, 5 and 5.6 um (4.7, 6.5); 15 % more
+       stage-1 current (4.7, 6.5)
+     - the schematic meets it at -7.15 dB with the 5.6 um resistor, which trades against the
+       noise figure row (6.5); the drawn stage-1 gate and mid nodes take the rest (7.2)
+   * - Tone gain
+     - 11.37 dB at slow_hot
+     - the Sdd21 attempts above
+     - it follows the Sdd21 shortfall at the same corner

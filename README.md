@@ -31,26 +31,26 @@ whose parameters are fitted to block simulations at each corner.
 
 doc/datasheet.rst is the macro's datasheet. The table below gives each row of the
 specification from one `signoff run signoff/gonpeak.toml` on a clean clone (`.ci/run` with an
-empty HOME, 25.8 minutes (1545 s) on 8 cores, within the 30-minute target). lna_core and output_buffer are
-simulated from their extracted layouts (capacitance only), and bias_gen, tune_dac and the logic
-cells from their schematics. The model rows come from the real-number model fitted at each
+empty HOME, 26.2 minutes (1571 s) on 8 cores, within the 30-minute target). lna_core and
+output_buffer are simulated from their extracted layouts (capacitance only), and bias_gen,
+tune_dac and the logic cells from their schematics. The model rows come from the real-number model fitted at each
 corner. The worst corner is the one where the row is furthest from its limit.
 
 | Row | Limit | typ | Worst | At | Status |
 |-----|-------|-----|-------|----|--------|
-| Sdd21, 3.1 to 4.8 GHz, trimmed code (dB)        | at least 12  | 12.89 | 9.67  | slow_hot     | pending |
-| Ripple after trim (dB)                          | at most 2    | 1.81  | 2.32  | slow_cold    | pending |
+| Sdd21, 3.1 to 4.8 GHz, trimmed code (dB)        | at least 12  | 12.90 | 9.67  | slow_hot     | pending |
+| Ripple after trim (dB)                          | at most 2    | 1.82  | 2.32  | slow_cold    | pending |
 | Ripple at the reset code, before trim (dB)      | reported     | 1.53  | 4.04  | fast_cold    | stretch |
-| Sdd21, trimmed code, typ only (dB)              | at least 15  | 12.89 |       |              | stretch, missed |
-| Noise figure at 4.8 GHz (dB)                    | at most 6    | 5.87  | 7.54  | slow_hot     | pending |
-| Sdd11, 3.1 to 4.8 GHz (dB)                      | at most -7   | -7.89 | -6.07 | slow_hot     | pending |
-| Sdd21 over 8 mismatch samples (dB)              | at least 12  | 12.89 | 12.05 | typ sample 5 | met |
-| Ripple over 8 mismatch samples (dB)             | at most 2    | 1.81  | 1.96  | typ sample 5 | met |
-| Mixed-mode Rollett K, 0.1 to 20 GHz             | at least 1   | 59.3  | 47.6  | fast_cold    | met |
+| Sdd21, trimmed code, typ only (dB)              | at least 15  | 12.90 |       |              | stretch, missed |
+| Noise figure at 4.8 GHz (dB)                    | at most 6    | 5.87  | 7.53  | slow_hot     | pending |
+| Sdd11, 3.1 to 4.8 GHz (dB)                      | at most -7   | -7.89 | -6.06 | slow_hot     | pending |
+| Sdd21 over 8 mismatch samples (dB)              | at least 12  | 12.90 | 12.05 | typ sample 5 | met |
+| Ripple over 8 mismatch samples (dB)             | at most 2    | 1.82  | 1.96  | typ sample 5 | met |
+| Mixed-mode Rollett K, 0.1 to 20 GHz             | at least 1   | 59.4  | 47.6  | fast_cold    | met |
 | Kick decay, late to early peak                  | at most 0.1  | 0.0029 | 0.0037 | slow_cold | met |
 | Bias start-up (ns)                              | at most 100  | 21.3  | 71.0  | slow_cold    | met |
 | Whole-circuit tone gain, typ only (dB)          | at least 12  | 14.25 |       |              | met |
-| Whole-circuit tone gain (dB)                    | at least 12  | 14.25 | 11.36 | slow_hot     | pending |
+| Whole-circuit tone gain (dB)                    | at least 12  | 14.25 | 11.37 | slow_hot     | pending |
 | Wake-up (ns)                                    | at most 500  | 284.2 | 320.0 | slow_cold    | met |
 | Power-down current, fast_hot (uA)               | at most 2    |       | 1.81  | fast_hot     | met |
 | Active power, typ (mW)                          | at most 37   | 35.00 |       |              | met |
@@ -62,22 +62,25 @@ corner. The worst corner is the one where the row is furthest from its limit.
 
 On the schematic alone the same macro gives 15.73 dB of Sdd21 at typ and 13.51 dB at slow_hot,
 each at its own pick. The core is drawn as a compact fixed placement of 169.4 x 167.7 um
-(0.0284 mm2), and the drawn macro still sits 2.84 dB below its schematic at typ and 3.84 dB at
+(0.0284 mm2), and the drawn macro still sits 2.83 dB below its schematic at typ and 3.84 dB at
 slow_hot. Most of that loss lies inside the devices and under the coupling capacitors, and
 deleting every wiring capacitor of the core leaves 0.9 dB (doc/design_notes.rst, section 7).
 The DAC is centred on the drawn core, which picks the reset code at typ. Both slow corners stay
 short of the Sdd21, noise figure and Sdd11 rows, slow_hot of the tone-gain row and slow_cold of
-the ripple row, and these rows stand in `signoff/pending` with their attempts. `signoff run
-signoff/lna_core.toml` and `signoff run signoff/output_buffer.toml` sign the two drawn cells off
-on their own: zero DRC errors, an LVS match, 28,404 and 8,983 um2, and each cell's gain row met
-at typ, slow_cold and fast_hot. Every planted fault is caught: startup_removed,
-trim_bits_reversed and synchroniser_bypassed in the macro, and one layout fault in each drawn
-cell.
+the ripple row, and these rows stand in `signoff/pending` with their attempts and the reason
+each is out of reach (doc/design_notes.rst, section 7.10). Every analog block is drawn, and
+`signoff run` of signoff/lna_core.toml, output_buffer.toml, tune_dac.toml and bias_gen.toml
+signs each off on its own: zero DRC errors, an LVS match, 28,404, 8,983, 2,378 and 12,771 um2,
+and each cell's own row met at typ, slow_cold and fast_hot. The macro simulates tune_dac and
+bias_gen from their schematics, because with their extractions its transient benches took the
+sign-off past the 30-minute target (pending row leaves_in_macro). Every planted fault is
+caught: startup_removed, trim_bits_reversed and synchroniser_bypassed in the macro, and one
+layout fault in lna_core and in output_buffer.
 
 The transient tone gain is taken against half the source's open-circuit voltage, as Sdd21 is.
 The RF benches use ngspice's own `.sp` analysis with the kit's models for the 4-port, and
 scikit-rf with a mixed-mode transform for Sdd21, Sdd11 and Rollett K. The plots in doc/ are
-drawn by `make plots` from its own runs with every analog block extracted, `doc/oppoint.txt`
+drawn by `make plots` from its own runs with lna_core and output_buffer extracted, `doc/oppoint.txt`
 (`make oppoint`) holds the operating-point tables of the schematic, and
 `doc/lna_core_layout.png`, `doc/output_buffer_layout.png`, `doc/tune_dac_layout.png` and
 `doc/bias_gen_layout.png` show the drawn cells.
@@ -110,13 +113,13 @@ The main job is the typical-corner S-parameters and the wake-up of the whole mac
     make deps main
 
 The tests run the Icarus benches and the pytest suite, print `signoff/pending`, and run
-`signoff run` on lna_core, output_buffer and the whole macro:
+`signoff run` on each drawn cell and the whole macro:
 
     make deps check
 
 Both commands work on a fresh clone with an empty HOME. `make deps` installs the Python
 packages of requirements.txt with pip, and each target builds the sequencer RTL and draws
-lna_core and output_buffer before it simulates them. The table below gives how long each
+every analog block before it simulates them. The table below gives how long each
 command takes and where its results go.
 
 | Command | Time | Results |
@@ -127,7 +130,8 @@ command takes and where its results go.
 `.ci/run` installs what is missing and runs `make deps check`. Other targets: `make oppoint` prints
 the operating-point tables (doc/oppoint.txt), `make sequencer-test` and `make model-test` run
 the Icarus benches of the sequencer and the model, `make flow` routes the sequencer and writes
-its netlist in kit cells, and `make layout` draws lna_core and output_buffer into build/layout/. After `make
+its netlist in kit cells, and `make layout` draws lna_core, output_buffer, tune_dac and bias_gen
+into build/layout/. After `make
 signoff`, `make model-report` compares the model with the transistors at every corner and
 copies each corner's model module to build/model/. `make plots` runs its own `signoff sim`
 benches into build/plots/ and redraws the PNG plots in doc/ (about 12 minutes), and `make
@@ -135,8 +139,8 @@ touchstone` writes the macro's 4-port S-parameters at each corner's picked code 
 build/touchstone/. Three longer runs stay outside CI and write their records under doc/: `make
 kick-montecarlo` (the kick at codes 0 and 15 over mismatch samples), `make kick-step` (the kick
 at 2 ps against the stability bench's 8 ps, at every corner) and `make crossings` (the short
-benches at crossings of the specification's ranges). `make datasheet-area` signs lna_core and
-output_buffer off on fresh layouts and writes their areas into section 7 of doc/datasheet.rst,
+benches at crossings of the specification's ranges). `make datasheet-area` signs the four drawn
+cells off on fresh layouts and writes their areas into section 7 of doc/datasheet.rst,
 and `make datasheet-trim` writes the trim picker's input from the last `make main` into its
 section 4.
 
