@@ -444,14 +444,12 @@ settled amplitude. The timing below comes from the clean-clone CI run.
      - 355.5
      -
    * - output within 1 dB of settled (ns)
-     - 297.7
-     - 413.0
-     - 325.0
+     - 284.2
+     - 320.0
+     - 313.7
      - at most 500
 
-The output settles before ready at typ and slow_hot. At slow_cold it settles 58 ns after ready,
-because the bias and the tune DAC start slowest there. A system that needs the full gain at
-ready must wait about 60 ns more at the cold end.
+The output settles before ready at every corner.
 
 .. figure:: wake_typ.png
 
@@ -580,51 +578,50 @@ wake-up and ready times from the wake bench.
      - Current transistors (mA)
      - Wake-up model / transistors (ns)
    * - typ
-     - 0.019
-     - 5.72
-     - 5.72
-     - 29.11
-     - 29.08
-     - 254 / 298
+     - 0.028
+     - 5.87
+     - 5.87
+     - 29.19
+     - 29.17
+     - 254 / 284
    * - slow_cold
-     - 0.014
-     - 5.92
-     - 5.92
-     - 18.34
-     - 18.16
-     - 273 / 413
+     - 0.017
+     - 6.04
+     - 6.04
+     - 18.45
+     - 18.42
+     - 270 / 320
    * - slow_hot
-     - 0.014
-     - 7.22
-     - 7.21
-     - 26.57
-     - 26.52
-     - 255 / 325
+     - 0.012
+     - 7.33
+     - 7.33
+     - 26.65
+     - 26.60
+     - 247 / 314
    * - fast_cold
-     - 0.054
-     - 4.69
-     - 4.68
-     - 30.02
-     - 30.02
-     - 242 / 264
+     - 0.070
+     - 4.87
+     - 4.86
+     - 30.10
+     - 30.09
+     - 245 / 250
    * - fast_hot
-     - 0.046
-     - 5.90
-     - 5.89
-     - 43.35
-     - 43.35
-     - 235 / 236
+     - 0.067
+     - 6.09
+     - 6.08
+     - 43.37
+     - 43.37
+     - 237 / 262
 
-The power-down current at fast_hot is 1.821 uA in the model, from the operating points of the
-analog blocks and the logic, and 1.823 uA in the pdown bench with the clock running. The model
+The power-down current at fast_hot is 1.807 uA in the model, from the operating points of the
+analog blocks and the logic, and 1.808 uA in the pdown bench with the clock running. The model
 asserts ready at the same clock edge as the transistors, 355 ns after en.
 
-The model's wake-up is 1 to 140 ns earlier than the transistors' (the widest gap at
-slow_cold), because its settling comes from the small-signal time constants of the bias lines
-and couplings and leaves out the large-signal start of the constant-gm core and the slewing of
-the coupling capacitors. A system simulation should therefore take the output as valid from
-ready, which the model asserts at the same clock edge as the transistors, and at slow_cold from
-60 ns after it.
+The model's wake-up is 5 to 67 ns earlier than the transistors' (the widest gap at slow_hot),
+because its settling comes from the small-signal time constants of the bias lines and couplings
+and leaves out the large-signal start of the constant-gm core and the slewing of the coupling
+capacitors. A system simulation should therefore take the output as valid from ready
+(section 5).
 
 To simulate the macro in a system, compile rtl/gonpeak_model.sv and rtl/gonpeak_sequencer.sv
 with one corner's parameter module. ``make signoff`` followed by ``make model-report`` copies
@@ -792,7 +789,9 @@ The rows below still miss their limits and stand in signoff/pending with their b
 Each was attempted at least three times, and the attempts are recorded in the design notes
 (doc/design_notes.rst, sections 4.7 to 4.9, 6.7 and 7). The compact drawing of the core sits
 2.83 dB below its schematic at typ and 3.84 dB at slow_hot, and most of the loss lies inside
-the devices and under the coupling capacitors, so the slow corners stay short.
+the devices and under the coupling capacitors, so the slow corners stay short. The same rows
+fail with typical transistors at 1.08 V and 85 C (Sdd21, noise figure and Sdd11), and the
+ripple row fails with slow transistors at 1.32 V and -40 C.
 
 .. list-table::
    :header-rows: 1

@@ -68,7 +68,9 @@ deleting every wiring capacitor of the core leaves 0.9 dB (doc/design_notes.rst,
 The DAC is centred on the drawn core, which picks the reset code at typ. Both slow corners stay
 short of the Sdd21, noise figure and Sdd11 rows, slow_hot of the tone-gain row and slow_cold of
 the ripple row, and these rows stand in `signoff/pending` with their attempts and the reason
-each is out of reach (doc/design_notes.rst, section 7.10). Every analog block is drawn, and
+each is out of reach (doc/design_notes.rst, section 7.10). The same rows fail with typical
+transistors at 1.08 V and 85 C (Sdd21, noise figure and Sdd11), and the ripple row fails with
+slow transistors at 1.32 V and -40 C. Every analog block is drawn, and
 `signoff run` of signoff/lna_core.toml, output_buffer.toml, tune_dac.toml and bias_gen.toml
 signs each off on its own: zero DRC errors, an LVS match, 28,404, 8,983, 2,378 and 12,771 um2,
 and each cell's own row met at typ, slow_cold and fast_hot. The macro simulates tune_dac and
