@@ -516,19 +516,19 @@ The table below gives the area of each drawn cell from its own sign-off run.
    * - lna_core
      - 28,404
      - PASS
-     - 77083a3bddec614b
+     - 3f132e38e99e1cec
    * - output_buffer
      - 8,983
      - PASS
-     - 70a34e4224171001
+     - d5c200c30106d0fa
    * - tune_dac
      - 2,378
      - PASS
-     - 0b8dcab0a597d2cd
+     - 6ae8febe082ff8af
    * - bias_gen
      - 12,771
      - PASS
-     - 312974fb55bac0c8
+     - f9328cb815370054
 
 The areas were copied by ``make datasheet-area`` from the report.json of ``signoff run
 signoff/lna_core.toml``, ``signoff run signoff/output_buffer.toml``, ``signoff run

@@ -1336,7 +1336,12 @@ In the DAC the 15 muxes of the switch tree stand in one
 column in tree order at a 4 um pitch, so each mux sits between the two it selects from. The 17
 string segments stand beside the column, all the same way up at the row pitch with a shorted
 dummy at each end, and each tap lies level with its row. Both 12 um capacitors lie over the
-upper rows and the replica, which are drawn no higher than Metal4. In the bias generator the
+upper rows and the replica, which are drawn no higher than Metal4. Their Metal5 plates, each
+13.2 um wide and side by side over 15.3 um, stand 0.6 um apart, the least space that rule Mn.f
+allows beside a line wider than 10 um over a run of more than 10 um. The kit's KLayout deck
+does not hold this space: run by itself (run_drc.py, main deck) and in signoff's drc, it
+reported no M5.f error with the plates 0.5 um apart. The script's placement holds it, and the
+drawn cell's outline and area are the same either way. In the bias generator the
 three 26 um capacitors hang from the top edge over the diode row, where the vb and vbn units
 each fill one row and the four vbg units share an isolated p-well, and the 36 um vbp capacitor
 stands beside them. Each reference's PMOS pair sits side by side with its cascode copy and its

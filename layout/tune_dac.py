@@ -70,9 +70,11 @@ RESISTOR_Y    = 9.3                     # lower edge of the output resistor
 
 # Both capacitors are placed over the upper rows and the replica, which are drawn no higher
 # than Metal4, and both plates of each are taken out on its upper edge. The decoupling cap's
-# take-outs are shifted clear of the output resistor.
+# take-outs are shifted clear of the output resistor. The two Metal5 plates, each 13.2 um wide
+# and side by side over 15.3 um, stand 0.6 um apart (Mn.f: beside a line wider than 10 um over
+# a run of more than 10 um).
 CAP_HIGH      = 15.0
-CAP_LEFT      = {"xrep_comp": -3.5, "xdecouple": 10.2}
+CAP_LEFT      = {"xrep_comp": -3.6, "xdecouple": 10.2}
 CAP_SHIFT     = {"xrep_comp": 0.0, "xdecouple": 2.7}
 
 # bit inverters below the rows
