@@ -25,6 +25,7 @@ Vn_a = RULES["Vn_a"]                  # via size, Via1 to Via4
 Vn_b1 = RULES["Vn_b1"]                # via space in an array
 Mn_a = RULES["Mn_a"]                  # Metal2 to Metal5 width
 Mn_b = RULES["Mn_b"]                  # Metal2 to Metal5 space
+Mn_f = RULES["Mn_f"]                  # Metal2 to Metal5 space beside a line wider than Mn_f_w over a run of more than Mn_f_cr
 TV1_a = RULES["TV1_a"]                # TopVia1 size
 VIA_PITCH = Vn_a + Vn_b1
 

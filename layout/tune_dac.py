@@ -71,10 +71,10 @@ RESISTOR_Y    = 9.3                     # lower edge of the output resistor
 # Both capacitors are placed over the upper rows and the replica, which are drawn no higher
 # than Metal4, and both plates of each are taken out on its upper edge. The decoupling cap's
 # take-outs are shifted clear of the output resistor. The two Metal5 plates, each 13.2 um wide
-# and side by side over 15.3 um, stand 0.6 um apart (Mn.f: beside a line wider than 10 um over
-# a run of more than 10 um).
+# and side by side over 15.3 um, stand the Mn.f space apart (beside a line wider than 10 um over
+# a run of more than 10 um), so the replica-compensation plate is placed from the decoupling one.
 CAP_HIGH      = 15.0
-CAP_LEFT      = {"xrep_comp": -3.6, "xdecouple": 10.2}
+DECOUPLE_LEFT = 10.2                    # left edge of the decoupling cap's Metal5 plate
 CAP_SHIFT     = {"xrep_comp": 0.0, "xdecouple": 2.7}
 
 # bit inverters below the rows
@@ -393,10 +393,11 @@ top_tracks["vtune"].append(SELECT_X)
 
 # capacitors, each take-out dropped on Metal4 to its rail or track
 cap_pads = {}
-for path in ("xrep_comp", "xdecouple"):
-    block = pcell.cap_block(SIZES[path], one_sided=True, shift=CAP_SHIFT[path])
-    plate = max(pcell.shapes_of(block.cell, "Metal5"), key=lambda found: found.area())
-    ends = put(block, db.DTrans(CAP_LEFT[path] - plate.left, CAP_HIGH - block.outline.top))
+blocks = {path: pcell.cap_block(SIZES[path], one_sided=True, shift=CAP_SHIFT[path]) for path in ("xrep_comp", "xdecouple")}
+plates = {path: max(pcell.shapes_of(block.cell, "Metal5"), key=lambda found: found.area()) for path, block in blocks.items()}
+plate_left = {"xrep_comp": DECOUPLE_LEFT - pcell.Mn_f - plates["xrep_comp"].width(), "xdecouple": DECOUPLE_LEFT}
+for path, block in blocks.items():
+    ends = put(block, db.DTrans(plate_left[path] - plates[path].left, CAP_HIGH - block.outline.top))
     drawn.add(path)
     for net, found in ends.items():
         for x, y, _ in found:
